@@ -10,16 +10,12 @@ Ven en 0 {vdd}
 * dn_on selects S11 (1) or S10 (0)
 .param dn_on=1
 Vup up_s 0 {vdd}
-Vupb upb_s 0 0
 Vdn dn_s 0 {dn_on*vdd}
-Vdnb dnb_s 0 {(1-dn_on)*vdd}
 Rup up_s up 500
-Rupb upb_s upb 500
 Rdn dn_s dn 500
-Rdnb dnb_s dnb 500
 
 * DEVICE UNDER TEST
-Xdut vdd 0 iref en up upb dn dnb out modrin
+Xdut vdd 0 iref en up dn out modrin
 Vout out 0 0.85
 
 .control

@@ -17,19 +17,13 @@ Ven en 0 {vdd}
 * two edges meet. The drivers have supplies of their own, as a PFD would.
 Vup_a up_a 0 pulse(0 {vdd} {tfirst} 50p 50p {width} {tref} 48)
 Vup_b up_s up_a pulse(0 {vdd} {tfirst+32*tref-lead} 50p 50p {lead-50p} {tref} 8)
-Vupb_a upb_a 0 pulse({vdd} 0 {tfirst} 50p 50p {width} {tref} 48)
-Vupb_b upb_s upb_a pulse(0 {-vdd} {tfirst+32*tref-lead} 50p 50p {lead-50p} {tref} 8)
 Vdn_a dn_a 0 pulse(0 {vdd} {tfirst} 50p 50p {width} {tref} 48)
 Vdn_b dn_s dn_a pulse(0 {vdd} {tfirst+40*tref-lead} 50p 50p {lead-50p} {tref} 8)
-Vdnb_a dnb_a 0 pulse({vdd} 0 {tfirst} 50p 50p {width} {tref} 48)
-Vdnb_b dnb_s dnb_a pulse(0 {-vdd} {tfirst+40*tref-lead} 50p 50p {lead-50p} {tref} 8)
 Rup up_s up 500
-Rupb upb_s upb 500
 Rdn dn_s dn 500
-Rdnb dnb_s dnb 500
 
 * DEVICE UNDER TEST
-Xdut vdd 0 iref en up upb dn dnb out modrin
+Xdut vdd 0 iref en up dn out modrin
 
 * LOOP FILTER
 * C1 10 pF, R2 14 kOhm with C2 150 pF, kit MIM and high-resistance poly

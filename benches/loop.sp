@@ -12,17 +12,13 @@ Ven en 0 {vdd}
 
 * STATIC PFD LEVELS
 Vup up_s 0 {s11*vdd}
-Vupb upb_s 0 {(1-s11)*vdd}
 Vdn dn_s 0 {s11*vdd}
-Vdnb dnb_s 0 {(1-s11)*vdd}
 Rup up_s up 500
-Rupb upb_s upb 500
 Rdn dn_s dn 500
-Rdnb dnb_s dnb 500
 
 * LEAF CELLS AS IN THE TOP, VCN OPEN BETWEEN AMP AND CORE
 Xbias vdd 0 iref en vbp vbpc vbn vbnc vcp iba pre preb modrin_bias
-Xcore vdd 0 up upb dn dnb out rep pre preb vbp vbpc vbn vbnc vcn_core modrin_core
+Xcore vdd 0 up dn out rep pre preb vbp vbpc vbn vbnc vcn_core modrin_core
 Xamp vdd 0 en pre preb iba vcp rep out vcn_amp modrin_amp
 
 * ESTIMATED WIRE LOADS, AS IN THE TOP

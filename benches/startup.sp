@@ -18,17 +18,13 @@ Ren en_s en 500
 * dn_on selects S11 (1) or S10 (0)
 .param dn_on=0
 Vup up_s 0 {vdd}
-Vupb upb_s 0 0
 Vdn dn_s 0 {dn_on*vdd}
-Vdnb dnb_s 0 {(1-dn_on)*vdd}
 Rup up_s up 500
-Rupb upb_s upb 500
 Rdn dn_s dn 500
-Rdnb dnb_s dnb 500
 
 * DEVICE UNDER TEST
 * The run starts from the EN-low operating point, with no initial condition inside.
-Xdut vdd 0 iref en up upb dn dnb out modrin
+Xdut vdd 0 iref en up dn out modrin
 Vout out 0 {vout}
 
 .control

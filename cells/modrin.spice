@@ -4,11 +4,11 @@
 .include modrin_core.spice
 .include modrin_amp.spice
 
-.subckt modrin VDD VSS IREF EN UP UPB DN DNB OUT
+.subckt modrin VDD VSS IREF EN UP DN OUT
 
 * BLOCKS
 Xbias VDD VSS IREF EN VBP VBPC VBN VBNC VCP IBA PRE PREB modrin_bias
-Xcore VDD VSS UP UPB DN DNB OUT REP PRE PREB VBP VBPC VBN VBNC VCN modrin_core
+Xcore VDD VSS UP DN OUT REP PRE PREB VBP VBPC VBN VBNC VCN modrin_core
 Xamp VDD VSS EN PRE PREB IBA VCP REP OUT VCN modrin_amp
 
 * ESTIMATED WIRE LOADS
@@ -26,8 +26,6 @@ Cw_out OUT VSS 30f
 Cw_pre PRE VSS 10f
 Cw_preb PREB VSS 10f
 Cw_up UP VSS 5f
-Cw_upb UPB VSS 5f
 Cw_dn DN VSS 5f
-Cw_dnb DNB VSS 5f
 
 .ends modrin

@@ -8,7 +8,7 @@ XMEN ibalow EN nbias VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=
 XMB0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 10 uA diode, unit 4/2 per 2.5 uA
 XMB1 vbp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 10 uA, slews VBP in 0.1 us
 XRPD VDD sdiode VSS sky130_fd_pr__res_high_po w=0.69 l=20.09  ; 10k, 0.1 V like every PMOS on VBP
-XMPD vbp vbp sdiode VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16  ; unit 8/2 per 2.5 uA, short to keep VBP light
+XMPD vbp vbp sdiode VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  ; unit 8/2 per 2.5 uA, short to keep VBP light
 
 * INPUT PAIR
 XMT tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 5 uA tail, weak inversion for 0.12 V of Vds
@@ -21,14 +21,14 @@ XMIM foldm INM srcm VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6
 * The fold sources set the offset, so 0.1 V of degeneration cuts their mismatch by 2.2.
 XRPP VDD sfoldp VSS sky130_fd_pr__res_high_po w=0.69 l=41.29  ; 20k, 0.1 V at 5 uA
 XRPM VDD sfoldm VSS sky130_fd_pr__res_high_po w=0.69 l=41.29  ; matches XRPP
-XMPP foldp vbp sfoldp VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 5 uA, two units
-XMPM foldm vbp sfoldm VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matches XMPP
+XMPP foldp vbp sfoldp VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; 5 uA, two units
+XMPM foldm vbp sfoldm VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; matches XMPP
 XMQP first vbp foldp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; LVT on VBP leaves 0.45 V for the source
 XMQM diode vbp foldm VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches XMQP
 XMCP first IBA comp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; output-side cascode, Cc lands on its source
 XMCM diode IBA base VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches XMCP
-XMNP comp diode VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 2.5 uA, WL 18 um2 for offset, Vds 0.25 V
-XMNM base diode VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; matches XMNP
+XMNP comp diode VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; 2.5 uA, WL 18 um2 for offset, Vds 0.25 V
+XMNM base diode VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; matches XMNP
 
 * SECOND STAGE
 XM2 VCN first stage VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 10 uA at V(diode), short for a light first-stage node
@@ -36,7 +36,7 @@ XRP2 supply sload VSS sky130_fd_pr__res_high_po w=0.69 l=20.09  ; 10k
 * The output stage is cut while PRE is high, so VCP alone sets VCN and charges Cc.
 XMS2 stage PREB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 mV at 10 uA
 XMS3 supply PRE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 3 mV at 10 uA
-XMP2 VCN vbp sload VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16  ; 10 uA load, four units
+XMP2 VCN vbp sload VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  ; 10 uA load, four units
 
 * COMPENSATION
 XCC VCN zero sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3  ; 5.5 pF, gain-bandwidth 0.53 MHz

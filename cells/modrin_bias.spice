@@ -6,7 +6,7 @@ XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 
 * REFERENCE DIODE
 XMRC IREF VBNC nr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ N cascode at 1/10
-XMRS nr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1.5 nf=4 ad=0.696 as=1.044 pd=5.96 ps=8.94  $ fixed part density at 10 uA
+XMRS nr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=3 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14  $ fixed part density at 10 uA
 XMRT VBN EN IREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives gates only
 XMRU VBN ENB IREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives gates only
 
@@ -16,28 +16,28 @@ XMSU IREF IREF VBNC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.
 
 * VBNC DIODE
 XMBC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ puts the N source drain near 0.35 V
-XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 5 uA, half a finger
+XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 5 uA, one finger
 XMP1C VBNC VBPC p1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P cascode copy
 
 * VBP DIODE
-XMDS pdd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=1.5 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9  $ P source at 4/5
+XMDS pdd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=3 nf=16 ad=55.68 as=62.64 pd=388.64 ps=437.22  $ P source at 4/5
 XMDC VBP VBPC pdd VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9  $ P cascode at 4/5
 XMN2C VBP VBNC n2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ N cascode copy
-XMN2S n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=38.4 l=1.5 nf=32 ad=5.568 as=5.916 pd=47.68 ps=50.66  $ 80 uA, diode gm keeps VBP on VDD against 30 fF of wire
+XMN2S n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=76.8 l=3 nf=32 ad=11.136 as=11.832 pd=86.08 ps=91.46  $ 80 uA, diode gm keeps VBP on VDD against 30 fF of wire
 
 * VBPC DIODE
-XMBP VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56  $ sets the P source drain near 0.25 V, 20 uA
+XMBP VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.8 l=1 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76  $ sets the P source drain near 0.25 V, 20 uA
 XMN3C VBPC VBNC n3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ N cascode copy
-XMN3S n3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=1.5 nf=8 ad=1.392 as=1.74 pd=11.92 ps=14.9  $ VBPC feed, 20 uA against the cascode gates' Cgd
+XMN3S n3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=19.2 l=3 nf=8 ad=2.784 as=3.48 pd=21.52 ps=26.9  $ VBPC feed, 20 uA against the cascode gates' Cgd
 
 * VCN PRESET
-XMP4S p4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16  $ 20 uA, two fingers
+XMP4S p4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74  $ 20 uA, four fingers
 XMP4C VCP VBPC p4 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16  $ P cascode copy
-XMCP VCP VCP ncp VSS sky130_fd_pr__nfet_01v8 w=9.6 l=1.5 nf=8 ad=1.392 as=1.74 pd=11.92 ps=14.9  $ eight control fingers at 20 uA, stiff against the amp in preset
-XRCP ncp VSS VSS sky130_fd_pr__res_high_po w=4 l=75.69  $ 6.25 kOhm, control resistor at 20 uA
+XMCP VCP VCP ncp VSS sky130_fd_pr__nfet_01v8 w=38.4 l=3 nf=16 ad=5.568 as=6.264 pd=43.04 ps=48.42  $ sixteen control fingers at 20 uA, stiff against the amp in preset
+XRCP ncp VSS VSS sky130_fd_pr__res_high_po w=4 l=45.41  $ 3.75 kOhm, control resistor scaled to 20 uA
 
 * AMPLIFIER BIAS
-XMP5S p5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 10 uA to the amplifier
+XMP5S p5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16  $ 10 uA to the amplifier, two fingers
 XMP5C IBA VBPC p5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ P cascode copy
 
 * DISABLE CLAMPS
@@ -45,6 +45,14 @@ XMKP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMKC VBPC EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
 XMKN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
 XMKB VBNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
+XMKI IBA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp, the amplifier's EN switch leaves IBA floating
+
+* SUPPLY BYPASS
+* VBP and VBPC must follow VDD at 1 MHz against the wire to VSS, so each carries a PMOS gate
+* capacitor to VDD, in inversion in operation.
+XCBP1 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.9 pF
+XCBP2 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.9 pF
+XCBC1 VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.9 pF
 
 * PRESET TIMER
 * The PMOS recharges the RC node as soon as EN falls, so a short low pulse on EN

@@ -1,6 +1,6 @@
-.subckt modrin_core VDD VSS UP UPB DN DNB OUT REP PRE PREB VBP VBPC VBN VBNC VCN
+.subckt modrin_core VDD VSS UP DN OUT REP PRE PREB VBP VBPC VBN VBNC VCN
 
-XPUMP VDD VSS UP UPB DN DNB OUT REP VBP VBPC VBN VBNC VCN modrin_pump
+XPUMP VDD VSS UP DN OUT REP VBP VBPC VBN VBNC VCN modrin_pump
 XREPLICA VDD VSS OUT PRE PREB REP VBP VBPC VBN VBNC VCN modrin_replica
 
 .ends modrin_core

@@ -1,24 +1,26 @@
 .subckt modrin_replica VDD VSS OUT PRE PREB REP VBP VBPC VBN VBNC VCN
 
 * P SOURCE AND CASCODE
-XMPS pd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 nf=10 ad=34.8 as=41.76 pd=242.9 ps=291.48  $ 100 uA near gm/Id 11, 360 um2 so LVT matches 104 um2 of 01v8
+XMPS pd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=3 nf=20 ad=69.6 as=76.56 pd=485.8 ps=534.38  $ 100 uA near gm/Id 11, 1440 um2 for the mismatch at typical
 XMPC sp VBPC pd VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.48  $ L=1 so its gain holds the source drain to VDD, fits 1.05 V at 1.62 V
 
 * N SOURCE AND CASCODE
 XMNC sn VBNC nd VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ low Vdsat cascode
-XMNF nd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=1.5 nf=35 ad=6.264 as=6.264 pd=53.64 ps=53.64  $ fixed 87.5 uA near gm/Id 11.5, 63 um2 for matching
-XMNV nd VCN nv VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=5 ad=1.044 as=1.044 pd=8.94 ps=8.94  $ control 12.5 uA, fixed part density
-XRV nv VSS VSS sky130_fd_pr__res_high_po w=1 l=29.58  $ 10 kOhm, gm_c near 50 uS
+XMNF nd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=3 nf=35 ad=12.528 as=12.528 pd=96.84 ps=96.84  $ fixed 87.5 uA near gm/Id 11.5, 252 um2 for the mismatch at typical
+XMNV nd VCN nv VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=10 ad=3.48 as=4.176 pd=26.9 ps=32.28  $ control 12.5 uA at half the fixed density, low Vdsat for headroom
+XRV nv VSS VSS sky130_fd_pr__res_high_po w=1 l=17.75  $ 6 kOhm, 75 mV keeps the control part out of triode at ss_cold
 
 * ON SWITCH COPIES
-XMPR REP VSS sp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of the on P switch
+XMPR REP VSS sp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the on P switch
 XMNR REP VDD sn VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of the on N switch
 
 * REPLICA CAPACITOR
-XCR1 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 10 pF in all
-XCR2 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 10 pF in all
-XCR3 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 10 pF in all
-XCR4 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 10 pF in all
+XCR1 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 15 pF in all
+XCR2 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 15 pF in all
+XCR3 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 15 pF in all
+XCR4 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 15 pF in all
+XCR5 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 15 pF in all
+XCR6 REP VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.5 pF each, 15 pF in all
 
 * PRESET GATE
 * Both devices are LVT because a standard gate at mid-rail is almost off at ss_cold and 1.62 V.

@@ -18,12 +18,10 @@ REN enraw en 500
 
 * CORE AS LOAD, S00
 VUP up 0 0
-VUPB upb 0 {supply}
 VDN dn 0 0
-VDNB dnb 0 {supply}
 VOUT out 0 0.85
 XBIAS vdd 0 iref en vbp vbpc vbn vbnc vcp iba pre preb modrin_bias
-XCORE vdd 0 up upb dn dnb out rep pre preb vbp vbpc vbn vbnc vcn modrin_core
+XCORE vdd 0 up dn out rep pre preb vbp vbpc vbn vbnc vcn modrin_core
 
 * The amplifier is left out, so VCN follows VCP and REP drifts once PRE falls.
 EVCN vcn 0 vcp 0 1

@@ -17,13 +17,11 @@ VEN en 0 {supply}
 VSTATEUP stateup 0 1
 VSTATEDN statedn 0 1
 BUP up 0 V=V(vdd)*V(stateup)
-BUPB upb 0 V=V(vdd)*(1-V(stateup))
 BDN dn 0 V=V(vdd)*V(statedn)
-BDNB dnb 0 V=V(vdd)*(1-V(statedn))
 
 * DEVICE UNDER TEST
 XBIAS vdd 0 iref en vbp vbpc vbn vbnc vcp iba pre preb modrin_bias
-XCORE vdd 0 up upb dn dnb out rep pre preb vbp vbpc vbn vbnc vcn modrin_core
+XCORE vdd 0 up dn out rep pre preb vbp vbpc vbn vbnc vcn modrin_core
 VOUT out 0 0.85
 
 * AMPLIFIER STAND-IN

@@ -141,12 +141,22 @@ def measure_cycles(time, up, dn, current):
 
     cycles = []
     for index, (start, end, charge) in enumerate(zip(starts, ends, charges)):
-        cycle = {"cycle": index, "start": start, "end": end, "kind": "partial", "charge": np.nan}
+        cycle = {
+            "cycle": index,
+            "start": start,
+            "end": end,
+            "kind": "partial",
+            "charge": np.nan,
+            "up_width": np.nan,
+            "dn_width": np.nan,
+        }
         if start >= time[0] and end <= time[-1]:
             up_width = pulse_width(up_rises, up_falls, start, end, "UP", index)
             dn_width = pulse_width(dn_rises, dn_falls, start, end, "DN", index)
             cycle["kind"] = pulse_kind(up_width, dn_width)
             cycle["charge"] = charge
+            cycle["up_width"] = up_width
+            cycle["dn_width"] = dn_width
         cycles.append(cycle)
     return cycles
 
@@ -188,13 +198,18 @@ def write_table(cycles, path):
         raise MeasurementError(f"cannot write {path} ({error.strerror})") from None
 
 
-def main(argv):
+def record_path(argv, name):
     run_folder = os.environ.get("SIGNOFF_DIR")
     if len(argv) > 1:
-        path = argv[1]
-    elif run_folder:
-        path = os.path.join(run_folder, "locked.txt")
-    else:
+        return argv[1], run_folder
+    if run_folder:
+        return os.path.join(run_folder, name), run_folder
+    return None, None
+
+
+def main(argv):
+    path, run_folder = record_path(argv, "locked.txt")
+    if path is None:
         print("charge: no FILE given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 

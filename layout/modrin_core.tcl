@@ -1,0 +1,632 @@
+# SIZES
+# Unit fingers in um. A device of nf fingers is drawn as nf one-finger units, which netgen merges.
+set psrc {w 24 l 3 nf 20}          ;# P source XMPS, pump and replica each
+set pcas {w 16 l 1 nf 10}          ;# P cascode XMPC
+set nfix {w 2.4 l 3 nf 35}         ;# N source fixed part XMNF
+set nctl {w 2.4 l 3 nf 10}         ;# N source control part XMNV
+set ncas {w 4 l 0.5 nf 10}         ;# N cascode XMNC
+set rctl {w 1 l 23.66}             ;# control resistor XRV
+set switch_p {w 16 l 0.35}         ;# P steering switches and the replica's on copy
+set switch_n {w 8 l 0.35}          ;# N steering switches and the replica's on copy
+set preset_n {w 6 l 0.15}          ;# XMTN
+set preset_p {w 12 l 0.35}         ;# XMTP
+set drive_l 0.15
+set drive_w(UP) {4 2  2 1  2 1  0.42 0.42  0.42 0.42  2 2  2 2}   ;# P and N width of stages 1 to 7
+set drive_w(DN) {4 2  2 1  2 1  0.42 0.42  0.42 0.42  4 1  4 1}
+set cap {w 35 count 4 columns 2}   ;# replica capacitor Cr, MIM units
+set psrc_rows 2
+set pcas_rows 1
+set nsrc_rows 5
+set ncas_rows 1
+
+# SETUP
+file mkdir build/layout
+cd build/layout
+file delete -force modrin_core.mag modrin_core.gds
+drc off
+snap internal
+load modrin_core -silent
+
+set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set ports {VDD VSS UP DN OUT REP PRE PREB VBP VBPC VBN VBNC VCN}
+set spine {VSS UP VDD DN VBP VBPC VBN VBNC VCN PRE PREB OUT REP}   ;# VDD keeps UP and DN apart
+set twins {{gpo gpr} {gno gnr} {OUT REP} {psp rsp} {psn rsn}}
+set step 0.6                       ;# track pitch
+set x0 18.0                        ;# left edge of the devices
+set y 0.0                          ;# stacking height, bottom up
+
+proc um {value} { format %.3fum $value }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc lowest {values} { tcl::mathfunc::min {*}$values }
+proc highest {values} { tcl::mathfunc::max {*}$values }
+proc size {spec key} { dict get $spec $key }
+
+# Moves an instance so that its lower left corner lies at X Y
+proc corner {name x y} {
+    select cell $name
+    lassign [select bbox] a b
+    move e [expr {round($x / 0.005) - $a}]
+    move n [expr {round($y / 0.005) - $b}]
+    select clear
+}
+
+# BUSES
+# A bus is a stack of metal2 tracks, one per net. Pins reach their track on metal1.
+proc bus {name nets} {
+    set ::y [expr {$::y + 0.3}]
+    foreach net $nets {
+        set ::track($name,$net) [expr {$::y + 0.15}]
+        set ::y [expr {$::y + $::step}]
+    }
+    set ::y [expr {$::y + 0.1}]
+}
+
+# A pin with an empty Y has no stub, it only stretches the track to X.
+proc pin {bus net x y} {
+    lappend ::pins($bus,$net) [list $x $y]
+}
+
+# DEVICES
+# One finger with its gate centre at X. Y is the diffusion edge that faces the source/drain
+# bus, SIDE is where the gate contact goes, NETS are left diffusion, gate and right diffusion.
+proc mos {name model w l x y side nets} {
+    lassign $nets left gate right
+    set p [string match *pfet* $model]
+    set half [expr {$l / 2.0 + 0.29 + 0.18 * $p}]
+    set near [expr {$p ? 0.31 : 0.13}]
+    set far [expr {$p ? 0.50 : 0.44}]
+    set pad [expr {$p ? 0.32 : 0.275}]
+    if {$side eq "up"} {
+        set y0 [expr {$y - $near}]
+        set y1 [expr {$y + $w + $far}]
+        set gate_y [expr {$y + $w + $pad}]
+        set gate_bus $::above
+        set strip_bus $::below
+    } else {
+        set y0 [expr {$y - $w - $far}]
+        set y1 [expr {$y + $near}]
+        set gate_y [expr {$y - $w - $pad}]
+        set gate_bus $::below
+        set strip_bus $::above
+    }
+    box [um [expr {$x - $half}]] [um $y0] [um [expr {$x - $half}]] [um $y0]
+    magic::gencell sky130::$model $name w $w l $l nf 1 guard 0 \
+        topc [expr {$side eq "up"}] botc [expr {$side ne "up"}]
+    select cell $name
+    set drawn [lmap value [select bbox] { expr {$value * 0.005} }]
+    set wanted [list [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
+    foreach a $drawn b $wanted {
+        if {abs($a - $b) > 0.003} { error "$name is drawn at $drawn, not $wanted" }
+    }
+    select clear
+    set strip [expr {$l / 2.0 + 0.145}]
+    pin $strip_bus $left [expr {$x - $strip}] $y
+    pin $strip_bus $right [expr {$x + $strip}] $y
+    if {$gate ne ""} {
+        pin $gate_bus $gate $x $gate_y
+    } else {
+        # dummy: gate, source and drain joined at the gate contact
+        set edge [expr {$side eq "up" ? $y + $w - 0.3 : $y - $w + 0.3}]
+        set beyond [expr {$side eq "up" ? $gate_y + 0.115 : $gate_y - 0.115}]
+        set strip [expr {$l / 2.0 + 0.26}]
+        rect metal1 [expr {$x - $strip}] $edge [expr {$x + $strip}] $beyond
+    }
+    return [list $y0 $y1]
+}
+
+# A straight high-resistance poly resistor at X Y (lower left), NETS bottom and top.
+proc resistor {name w l x y nets} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name w $w l $l wmin $w wmax $w guard 0
+    corner $name $x $y
+    select cell $name
+    lassign [lmap value [select bbox] { expr {$value * 0.005} }] x1 y1 x2 y2
+    select clear
+    pin $::below [lindex $nets 0] [expr {$x + $w / 2.0}] [expr {$y1 + 1.08}]
+    pin $::above [lindex $nets end] [expr {$x + $w / 2.0}] [expr {$y2 - 1.08}]
+    return [list $y1 $y2]
+}
+
+# ROWS
+# A unit is {name model w l nets}; a dummy has the single net it is tied to. P rows have their
+# gates up and diffusions down, N rows the opposite. Resistor rows run bottom to top.
+proc place_row {units kind} {
+    set x [expr {$kind eq "r" ? $::x0 + 0.6 : $::x0}]
+    set top $::y
+    set previous ""
+    if {$kind eq "n"} {
+        set edge 0
+        foreach unit $units { set edge [expr {max($edge, [lindex $unit 2] + 0.44)}] }
+        set edge [expr {$::y + $edge}]
+    } else {
+        set edge [expr {$::y + 0.31}]
+    }
+    foreach unit $units {
+        lassign $unit name model w l nets
+        if {$previous ne "" && $previous ne $model} { set x [expr {$x + 0.5}] }
+        set previous $model
+        if {$kind eq "r"} {
+            lassign [resistor $name $w $l $x $::y $nets] bottom upper
+            set x [expr {$x + $w + 1.5}]
+        } else {
+            set p [string match *pfet* $model]
+            set half [expr {$l / 2.0 + 0.29 + 0.18 * $p}]
+            if {[llength $nets] == 1} { set nets [list $nets "" $nets] }
+            lassign [mos $name $model $w $l [expr {$x + $half}] $edge [expr {$kind eq "p" ? "up" : "down"}] $nets] bottom upper
+            set x [expr {$x + 2 * $half + 0.3}]
+        }
+        set top [expr {max($top, $upper)}]
+        set ::right [expr {max($::right, $x)}]
+    }
+    set ::y $top
+}
+
+# Nets of a row that go below and above it
+proc row_nets {units kind} {
+    set lower {}
+    set upper {}
+    foreach unit $units {
+        set nets [lindex $unit 4]
+        if {[llength $nets] == 1} { set nets [list $nets "" $nets] }
+        lassign $nets left gate right
+        switch $kind {
+            p { set down [list $left $right]; set up [list $gate] }
+            n { set down [list $gate]; set up [list $left $right] }
+            r { set down [list $left]; set up [list $right] }
+        }
+        foreach net $down { if {$net ne "" && $net ni $lower} { lappend lower $net } }
+        foreach net $up { if {$net ne "" && $net ni $upper} { lappend upper $net } }
+    }
+    list $lower $upper
+}
+
+# GUARD RING
+# Tap diffusion and local interconnect around the rows, tied at its lower left corner to the
+# supply track of the bus below. Tap strips at STRIPS cross it between rows, because the
+# middle of a deep array is otherwise too far from a tap (LU.2, LU.3). An n ring sits in an n-well.
+proc ring {kind net bus x1 y1 x2 y2 strips} {
+    set t 0.34
+    set a [expr {$x1 - $t}]
+    set b [expr {$y1 - $t}]
+    set c [expr {$x2 + $t}]
+    set d [expr {$y2 + $t}]
+    set tap [expr {$kind eq "p" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
+    foreach layer [list $tap locali] {
+        rect $layer $a $b $c $y1
+        rect $layer $a $y2 $c $d
+        rect $layer $a $y1 $x1 $y2
+        rect $layer $x2 $y1 $c $y2
+    }
+    rect $contact [expr {$x1 + 0.3}] $b [expr {$x2 - 0.3}] $y1
+    rect $contact [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $d
+    rect $contact $a [expr {$y1 + 0.3}] $x1 [expr {$y2 - 0.3}]
+    rect $contact $x2 [expr {$y1 + 0.3}] $c [expr {$y2 - 0.3}]
+    foreach strip $strips {
+        rect $tap $x1 $strip $x2 [expr {$strip + $t}]
+        rect locali $x1 $strip $x2 [expr {$strip + $t}]
+        rect $contact [expr {$x1 + 0.3}] $strip [expr {$x2 - 0.3}] [expr {$strip + $t}]
+    }
+    if {$kind eq "p"} { rect nwell [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}] }
+    set x [expr {$a + $t / 2}]
+    set y [expr {$b + $t / 2}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    pin $bus $net $x $y
+}
+
+# A block of rows in one ring: the bus below the first row and the bus above the last one lie
+# outside the ring, the buses between rows inside it.
+proc block {tag kind rows} {
+    set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    set count [llength $rows]
+    for {set r 0} {$r < $count} {incr r} {
+        lassign [row_nets [lindex $rows $r] $kind] lower($r) upper($r)
+    }
+    if {$supply ni $lower(0)} { set lower(0) [linsert $lower(0) 0 $supply] }
+    # resistors keep 0.48 um from tap diffusion (poly.9)
+    set gap [expr {$kind eq "r" ? 1.0 : 0.4}]
+    set strips {}
+    bus $tag.0.lo $lower(0)
+    set ring_y1 [expr {$::y + 0.3 + 0.34}]
+    set ::y [expr {$ring_y1 + $gap}]
+    set ::right $::x0
+    for {set r 0} {$r < $count} {incr r} {
+        if {$r > 0} { bus $tag.$r.lo $lower($r) }
+        set ::below $tag.$r.lo
+        set ::above $tag.$r.hi
+        place_row [lindex $rows $r] $kind
+        if {$r < $count - 1} {
+            bus $tag.$r.hi $upper($r)
+            lappend strips [expr {$::y + 0.3}]
+            set ::y [expr {$::y + 0.3 + 0.34 + 0.3}]
+        }
+    }
+    set ::y [expr {$::y + $gap}]
+    ring $kind $supply $tag.0.lo [expr {$::x0 - $gap}] $ring_y1 [expr {$::right - 0.3 + $gap}] $::y $strips
+    set ::width [expr {max($::width, $::right + 1.0)}]
+    set ::y [expr {$::y + 0.34 + 0.3}]
+    bus $tag.[expr {$count - 1}].hi $upper([expr {$count - 1}])
+}
+
+# COMMON CENTROID
+# Cells are taken in point-symmetric pairs from the centre outwards. Letters of odd count share
+# the innermost pairs, the other pairs go to the letter with the largest share left, and a
+# dummy fills what remains. A tie goes to the letter placed last in one or two rows, which
+# gives ABBA runs, and to another letter in taller arrays. Every row gets a dummy at each end.
+proc centroid {rows cols counts} {
+    set pairs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set mirror [list [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}]]
+            if {[list $r $c] ne $mirror && $r * $cols + $c > [lindex $mirror 0] * $cols + [lindex $mirror 1]} continue
+            set dr [expr {$r - ($rows - 1) / 2.0}]
+            set dc [expr {$c - ($cols - 1) / 2.0}]
+            lappend pairs [list [expr {$dr * $dr * 4 + $dc * $dc}] [list $r $c] $mirror]
+        }
+    }
+    set pairs [lsort -real -index 0 [lsort -index 1 $pairs]]
+    set odd {}
+    set last ""
+    set repeat [expr {$rows <= 2}]
+    foreach {letter count} $counts {
+        set left($letter) [expr {$count / 2}]
+        set total($letter) [expr {max(1, $count / 2)}]
+        if {$count % 2} { lappend odd $letter }
+    }
+    foreach pair $pairs {
+        lassign $pair distance here there
+        if {$here eq $there && [llength $odd]} {
+            set grid($here) [lindex $odd 0]
+            set odd [lrange $odd 1 end]
+        } elseif {[llength $odd] >= 2} {
+            set grid($here) [lindex $odd 0]
+            set grid($there) [lindex $odd 1]
+            set odd [lrange $odd 2 end]
+        } else {
+            set best ""
+            foreach {letter count} $counts {
+                if {$left($letter) == 0} continue
+                if {$best eq ""} { set best $letter; continue }
+                set share [expr {$left($letter) * $total($best) - $left($best) * $total($letter)}]
+                if {$share > 0 || ($share == 0 && ($letter eq $last) == $repeat)} { set best $letter }
+            }
+            if {$best eq ""} { set best D } else { incr left($best) -1 }
+            set last $best
+            set grid($here) $best
+            set grid($there) $best
+        }
+    }
+    set out {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set line D
+        for {set c 0} {$c < $cols} {incr c} { append line $grid([list $r $c]) }
+        lappend out ${line}D
+    }
+    return $out
+}
+
+# Rows of units from a centroid pattern; units right of the centre are mirrored
+proc array_rows {tag rows letters dummy} {
+    set counts {}
+    foreach {letter spec} $letters { lappend counts $letter [lindex $spec 4] }
+    set total [expr [join [dict values $counts] +]]
+    set cols [expr {($total + $rows - 1) / $rows}]
+    set result {}
+    set index 0
+    foreach line [centroid $rows $cols $counts] {
+        set units {}
+        set length [string length $line]
+        set column 0
+        foreach letter [split $line ""] {
+            set name X$tag[incr index]
+            if {$letter eq "D"} {
+                lassign [lindex $letters 1] model w l
+                lappend units [list $name $model $w $l $dummy]
+            } else {
+                lassign [dict get $letters $letter] model w l nets
+                if {2 * $column >= $length} { set nets [lreverse $nets] }
+                lappend units [list $name $model $w $l $nets]
+            }
+            incr column
+        }
+        lappend result $units
+    }
+    return $result
+}
+
+proc unit {spec} { list [size $spec w] [size $spec l] }
+
+# PORT BUS
+set width 0.0
+set y 5.0
+bus ports {VBP VBPC VBN VBNC VCN PRE PREB OUT REP}
+foreach net {VBP VBPC VBN VBNC VCN PRE PREB OUT REP} { pin ports $net 0 "" }
+set y [expr {$y + 1.0}]
+
+# CONTROL RESISTORS
+set w [size $rctl w]
+set l [size $rctl l]
+block res r [list [list [list XRVP res $w $l {VSS "" pnv}] [list XRVR res $w $l {VSS "" rnv}]]]
+
+# N SOURCE ARRAY
+# Pump fixed part F, replica fixed part G, pump control part V, replica control part W.
+lassign [unit $nfix] w l
+lassign [unit $nctl] wc lc
+set letters [list \
+    F [list $nfet $w $l {VSS VBN pnd} [size $nfix nf]] \
+    G [list $nfet $w $l {VSS VBN rnd} [size $nfix nf]] \
+    V [list $nfet $wc $lc {pnv VCN pnd} [size $nctl nf]] \
+    W [list $nfet $wc $lc {rnv VCN rnd} [size $nctl nf]]]
+block nsrc n [array_rows NS $nsrc_rows $letters VSS]
+
+# N CASCODE ARRAY
+lassign [unit $ncas] w l
+set letters [list \
+    A [list $nfet $w $l {pnd VBNC psn} [size $ncas nf]] \
+    B [list $nfet $w $l {rnd VBNC rsn} [size $ncas nf]]]
+block ncas n [array_rows NC $ncas_rows $letters VSS]
+
+# SWITCHES AND DRIVE
+# The UP chain sits left of the pump's switch pairs and the DN chain right of them, mirrored.
+# The replica's on copy stands between the two switches of its pair, the preset gate at the left.
+set stages {
+    1 {VDD in n1} {VSS in n1}
+    2 {VDD n1 n2} {VSS n1 n2}
+    3 {n1 VSS n3} {n1 VDD n3}
+    4 {VDD n2 n3} {VSS n2 n3}
+    5 {VDD n3 n2} {VSS n3 n2}
+    6 {VDD n2 o6} {VSS n2 o6}
+    7 {VDD n3 o7} {VSS n3 o7}
+}
+set rename(UP) {in UP n1 u1 n2 u2 n3 u3 o6 gpo o7 gpr}
+set rename(DN) {in DN n1 d1 n2 d2 n3 d3 o6 gnr o7 gno}
+
+proc chain {input kind} {
+    global stages rename drive_w drive_l pfet nfet
+    set units {}
+    foreach {stage pnets nnets} $stages {
+        set index [expr {2 * ($stage - 1) + ($kind eq "n")}]
+        set nets [string map $rename($input) [expr {$kind eq "p" ? $pnets : $nnets}]]
+        set model [expr {$kind eq "p" ? $pfet : $nfet}]
+        set name XM[string index $input 0]$stage[string toupper $kind]
+        lappend units [list $name $model [lindex $drive_w($input) $index] $drive_l $nets]
+    }
+    return $units
+}
+
+proc mirrored {units} {
+    lmap unit [lreverse $units] { lset unit 4 [lreverse [lindex $unit 4]] }
+}
+
+lassign [unit $switch_n] w l
+set nrow [list \
+    [list XMTN $nlvt [size $preset_n w] [size $preset_n l] {OUT PRE REP}] \
+    {*}[chain UP n] \
+    [list XMNO $nfet $w $l {OUT gno psn}] \
+    [list XRNR $nfet $w $l {rsn VDD REP}] \
+    [list XMNR $nfet $w $l {psn gnr REP}] \
+    {*}[mirrored [chain DN n]]]
+block nsw n [list $nrow]
+
+lassign [unit $switch_p] w l
+set prow [list \
+    [list XMTP $plvt [size $preset_p w] [size $preset_p l] {OUT PREB REP}] \
+    {*}[chain UP p] \
+    [list XMPO $plvt $w $l {OUT gpo psp}] \
+    [list XRPR $plvt $w $l {rsp VSS REP}] \
+    [list XMPR $plvt $w $l {psp gpr REP}] \
+    {*}[mirrored [chain DN p]]]
+block psw p [list $prow]
+
+# P CASCODE ARRAY
+lassign [unit $pcas] w l
+set letters [list \
+    A [list $plvt $w $l {ppd VBPC psp} [size $pcas nf]] \
+    B [list $plvt $w $l {rpd VBPC rsp} [size $pcas nf]]]
+block pcas p [array_rows PC $pcas_rows $letters VDD]
+
+# P SOURCE ARRAY
+lassign [unit $psrc] w l
+set letters [list \
+    A [list $plvt $w $l {VDD VBP ppd} [size $psrc nf]] \
+    B [list $plvt $w $l {VDD VBP rpd} [size $psrc nf]]]
+block psrc p [array_rows PS $psrc_rows $letters VDD]
+
+# REPLICA CAPACITOR
+# Top plates meet on a metal4 strap below the array that drops to REP, and one metal3 sheet
+# joins the bottom plates to VSS.
+bus cap {REP VSS}
+set strap [expr {$y + 0.5}]
+set y [expr {$y + 3.0}]
+set w [size $cap w]
+set columns [size $cap columns]
+set rows [expr {([size $cap count] + $columns - 1) / $columns}]
+box [um $x0] [um $y] [um $x0] [um $y]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCR w $w l $w wmax $w lmax $w nx $columns ny $rows
+set celldef [instance list celldef XCR]
+if {![file exists $celldef.mag]} { writeall force $celldef }
+corner XCR $x0 $y
+select cell XCR
+lassign [lmap value [select bbox] { expr {$value * 0.005} }] cap_left cap_bottom cap_right cap_top
+select clear
+set fp [open $celldef.mag]
+set layer ""
+set found {}
+foreach line [split [read $fp] "\n"] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[lindex $line 0] eq "rect" && $layer ne "checkpaint"} {
+        lappend found [list $layer {*}[lmap value [lrange $line 1 4] { expr {$value * 0.005} }]]
+    }
+}
+close $fp
+set dx [expr {$cap_left - [lowest [lmap item $found { lindex $item 1 }]]}]
+set dy [expr {$cap_bottom - [lowest [lmap item $found { lindex $item 2 }]]}]
+set plates {}
+set sheet {1e9 1e9 -1e9 -1e9}
+foreach item $found {
+    lassign $item layer a b c d
+    if {$layer eq "mimcapcontact"} {
+        set xc [format %.3f [expr {($a + $c) / 2.0 + $dx}]]
+        if {$xc ni $plates} { lappend plates $xc }
+    }
+    if {$layer eq "metal3"} {
+        lassign $sheet p q r s
+        set sheet [list [expr {min($p, $a + $dx)}] [expr {min($q, $b + $dy)}] [expr {max($r, $c + $dx)}] [expr {max($s, $d + $dy)}]]
+    }
+}
+set plates [lsort -real $plates]
+rect metal3 {*}$sheet
+set sheet_bottom [lindex $sheet 1]
+foreach xc $plates {
+    rect metal4 [expr {$xc - 0.26}] $strap [expr {$xc + 0.26}] [expr {$sheet_bottom + 0.2}]
+}
+rect metal4 [expr {[lindex $plates 0] - 0.26}] $strap [expr {[lindex $plates end] + 0.26}] [expr {$strap + 1.0}]
+set xc [lindex $plates 0]
+rect via3 [expr {$xc - 0.16}] [expr {$strap + 0.34}] [expr {$xc + 0.16}] [expr {$strap + 0.66}]
+rect metal3 [expr {$xc - 0.22}] [expr {$track(cap,REP) - 0.2}] [expr {$xc + 0.22}] [expr {$strap + 0.72}]
+rect via2 [expr {$xc - 0.14}] [expr {$track(cap,REP) - 0.14}] [expr {$xc + 0.14}] [expr {$track(cap,REP) + 0.14}]
+pin cap REP $xc ""
+set xv [expr {[lindex $sheet 0] + 1.0}]
+rect metal3 [expr {$xv - 0.5}] [expr {$track(cap,VSS) - 0.2}] [expr {$xv + 0.5}] [expr {$sheet_bottom + 0.1}]
+rect via2 [expr {$xv - 0.14}] [expr {$track(cap,VSS) - 0.14}] [expr {$xv + 0.14}] [expr {$track(cap,VSS) + 0.14}]
+pin cap VSS $xv ""
+set width [expr {max($width, $cap_right + 1.0)}]
+set height [expr {$cap_top + 1.0}]
+
+# WIRES
+# Each net on more than one bus gets a metal3 column: ports on the spine at the left edge,
+# inner nets over their pins, moved right until clear of other columns.
+set x 0.8
+foreach net $spine {
+    set half [expr {$net in {VDD VSS} ? 0.8 : 0.17}]
+    set column($net) [expr {$x + $half}]
+    set column_half($net) $half
+    set x [expr {$x + 2 * $half + ($net eq "DN" ? 1.2 : 0.6)}]
+}
+if {$x > $x0 - 1.5} { error "spine reaches the devices" }
+
+foreach key [lsort [array names pins]] {
+    lassign [split $key ,] name net
+    lappend buses($net) $name
+    foreach place $pins($key) { lappend spots($net) [lindex $place 0] }
+}
+set spans {}
+foreach net $spine {
+    set ys [lmap name $buses($net) { set track($name,$net) }]
+    lappend spans [list $net $column($net) [lowest $ys] [highest $ys]]
+}
+foreach net [lsort [array names buses]] {
+    if {$net in $spine || [llength $buses($net)] < 2} continue
+    set ys [lmap name $buses($net) { set track($name,$net) }]
+    set x [expr {round([tcl::mathop::+ {*}$spots($net)] / [llength $spots($net)] / 0.05) * 0.05}]
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach span $spans {
+            lassign $span other at low high
+            if {abs($x - $at) < 0.8 && [lowest $ys] < $high + 0.7 && $low < [highest $ys] + 0.7} {
+                set clear 0
+                set x [expr {$x + 0.8}]
+                break
+            }
+        }
+    }
+    set column($net) $x
+    set column_half($net) 0.17
+    lappend spans [list $net $x [lowest $ys] [highest $ys]]
+}
+
+foreach key [lsort [array names pins]] {
+    lassign [split $key ,] name net
+    set y $track($name,$net)
+    set xs {}
+    foreach place $pins($key) {
+        lassign $place x from
+        if {$from ne ""} {
+            set beyond [expr {$y < $from ? $y - 0.2 : $y + 0.2}]
+            rect metal1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $beyond
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        lappend xs $x
+    }
+    if {[info exists column($net)]} {
+        lappend xs $column($net)
+        lappend stops($net) $y
+    }
+    set reach($key) [list [lowest $xs] [highest $xs]]
+}
+foreach pair $twins {
+    lassign $pair one other
+    foreach key [array names reach *,$one] {
+        set name [lindex [split $key ,] 0]
+        if {![info exists reach($name,$other)]} continue
+        set low [lowest [concat $reach($key) $reach($name,$other)]]
+        set high [highest [concat $reach($key) $reach($name,$other)]]
+        set reach($key) [list $low $high]
+        set reach($name,$other) [list $low $high]
+    }
+}
+foreach key [lsort [array names reach]] {
+    lassign [split $key ,] name net
+    set y $track($name,$net)
+    lassign $reach($key) low high
+    rect metal2 [expr {max(0, $low - 0.2)}] [expr {$y - 0.15}] [expr {$high + 0.2}] [expr {$y + 0.15}]
+}
+foreach net [lsort [array names stops]] {
+    set x $column($net)
+    set half $column_half($net)
+    set ys $stops($net)
+    if {$net in {UP DN VSS VDD}} { lappend ys 0.2 }
+    rect metal3 [expr {$x - $half}] [expr {[lowest $ys] - 0.2}] [expr {$x + $half}] [expr {[highest $ys] + 0.2}]
+    foreach y $stops($net) {
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+}
+
+# SUPPLY STRAPS AND PINS
+rect metal2 0 0 $width 2.0
+rect metal2 0 2.6 $width 4.6
+foreach {net y} {VSS 1.0 VDD 3.6} {
+    foreach dy {-0.5 0 0.5} {
+        set x $column($net)
+        rect via2 [expr {$x - 0.14}] [expr {$y + $dy - 0.14}] [expr {$x + 0.14}] [expr {$y + $dy + 0.14}]
+    }
+}
+set order 0
+foreach net $ports {
+    incr order
+    switch $net {
+        VSS { box 0um 0um 0.6um 2um; label $net FreeSans 0.4 0 0 0 c metal2 }
+        VDD { box 0um 2.6um 0.6um 4.6um; label $net FreeSans 0.4 0 0 0 c metal2 }
+        UP - DN {
+            set x $column($net)
+            box [um [expr {$x - 0.17}]] 0um [um [expr {$x + 0.17}]] 0.5um
+            label $net FreeSans 0.3 0 0 0 c metal3
+        }
+        default {
+            set y $track(ports,$net)
+            box 0um [um [expr {$y - 0.15}]] 0.6um [um [expr {$y + 0.15}]]
+            label $net FreeSans 0.3 0 0 0 c metal2
+        }
+    }
+    port make $order
+}
+
+# OUTPUT
+foreach name [cellname list children modrin_core] {
+    if {![file exists $name.mag]} { writeall force $name }
+}
+select top cell
+puts "modrin_core: [format %.2f $width] x [format %.2f $height] um"
+save modrin_core
+gds write modrin_core.gds
+quit -noprompt
