@@ -2,8 +2,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= locked
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := modrin_bias modrin_core modrin_amp
 
-.PHONY: all bench blocks plots pytest signoff test clean
+.PHONY: all bench blocks plots layout crossings pytest signoff test clean
+.NOTPARALLEL:
 
 all: bench
 
@@ -23,10 +26,25 @@ plots:
 	signoff sim signoff/modrin.toml locked --corner tt
 	python3 python/modrin/plot_locked.py build/signoff/modrin.sim.locked/spec/locked/tt/locked.txt doc/locked_tt.png "Locked run at tt"
 
+# GDS and .mag of every block, then the top, under build/layout
+layout: $(addprefix layout-,$(LAYOUT_BLOCKS) modrin)
+
+layout-%:
+	@mkdir -p build/layout
+	@echo "== layout/$*.tcl"
+	@rm -f build/layout/$*.gds
+	@$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s build/layout/$*.gds || { echo "no build/layout/$*.gds"; tail -20 build/layout/$*.log; exit 1; }
+
+# outside CI: the quick benches at the crossings of the ranges, written to doc/crossings.md
+crossings: layout
+	-signoff run crossings/modrin_crossings.toml
+	python3 python/modrin/crossings.py
+
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

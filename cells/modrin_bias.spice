@@ -47,18 +47,11 @@ XMKN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMKB VBNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
 XMKI IBA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp, the amplifier's EN switch leaves IBA floating
 
-* SUPPLY BYPASS
-* VBP and VBPC must follow VDD at 1 MHz against the wire to VSS, so each carries a PMOS gate
-* capacitor to VDD, in inversion in operation.
-XCBP1 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.9 pF
-XCBP2 VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.9 pF
-XCBC1 VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.9 pF
-
 * PRESET TIMER
 * The PMOS recharges the RC node as soon as EN falls, so a short low pulse on EN
 * still gives a full preset.
 XMPT rc EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ recharges 4 pF in a few ns
-XRPT rc ENB VSS sky130_fd_pr__res_high_po w=0.35 l=116  $ 117 kOhm, PRE falls 0.45 us after EN
+XRPT rc ENB VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=105  $ 117 kOhm, PRE falls 0.45 us after EN
 XCPT1 rc VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 XCPT2 rc VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 XMI1P PREB rc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, limits crossover current on the slow ramp

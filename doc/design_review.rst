@@ -91,3 +91,97 @@ C1 and C2 come from a second reading of the plan.
        ends in a full preset.
      - The restart row: the startup bench after EN-low times of 0.1, 0.3 and 1 us at every
        corner.
+
+Review of the first landing
+---------------------------
+
+The first cut was read at a design review with its netlists, benches, waveforms, the crossings of
+the ranges and the pump driven by a PFD of kit standard cells. Rows L1 to L7 are the faults it
+found. The figures after each fix name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The net charge followed the skew between each switch pair's two inputs, 6.6 fC for 50 ps
+       at tt, and -8.7 to -19.1 fC with a PFD of kit cells that drives UPB and DNB through
+       inverters.
+     - serious
+     - UP and DN are the pump's only switch inputs. Each pair is driven from one edge inside the
+       pump through two paths of equal depth (an inverter on one side, an always-on gate on the
+       other) with a weak cross-coupled pair between them. The P pair crosses low and the N pair
+       high, so each makes before it breaks.
+     - The skew row of the project's configuration: matched 500 ps pulses with UP and DN up to
+       100 ps apart and input edges of 50 and 200 ps, at every corner, at most 4 fC. The locked
+       bench drives UP and DN only.
+   * - L2
+     - The charge of a cycle followed the phase error of the cycles before it (2.9% between the
+       settled UP-leading and DN-leading charges, up to 3.7 fC off a straight line).
+     - serious
+     - Three recorded attempts on Cr and the amplifier's flat gain (see the design failures).
+       The departure scales with gm_c over Cr and with the flat gain, and halving the flat gain,
+       the best of them, cost start-up margin that the binding row needs.
+     - The linearity bench and its stretch row (at most 1 fC), printed at every corner.
+   * - L3
+     - Supply rejection had 1.3 dB of margin at ss_hot on the schematic.
+     - moderate
+     - The P sources are 480/3 um and the P switches 16 um wide, so the source keeps more than its
+       saturation voltage. Gate capacitors from VBP and VBPC to VDD changed nothing and were
+       removed. The extracted circuit is far below the schematic (row E1).
+     - The psr row on the extracted circuit.
+   * - L4
+     - IBA floated with EN low and 3.1 uA went into the compensation network.
+     - moderate
+     - An NMOS gated by ENB clamps IBA to VSS (XMKI in the bias).
+     - The disabled_current row of the project's configuration, from a 2 us transient with EN
+       low, at most 1 uA beyond IREF.
+   * - L5
+     - The control part had 60 mV above saturation at ss_cold while VCN moves 85 mV in
+       phase-error runs.
+     - moderate
+     - Control resistor 6 kOhm and the control part at half the fixed part's density, with Cr at
+       15 pF to keep the loop's crossover. A higher VBNC would also have done it but cost 2.2 dB
+       of supply rejection.
+     - The dc bench's operating points at ss_cold (155 mV over 0.7 to 1.05 V in S11, schematic),
+       and the locked and linearity benches at ss_cold.
+   * - L6
+     - Plain ngspice stops on the pump's 1.2 um control fingers without ``set ngbehavior=hsa``.
+     - minor
+     - The README gives the .spiceinit lines that a user's deck needs.
+     - The README's use section.
+   * - L7
+     - The stretch mismatch row read the nominal circuit (3e-6%). Its 30 samples give 1.89%.
+     - minor
+     - The row runs its samples. The P and N sources went to four times their area, and every
+       mirror copy in the bias to the same unit finger.
+     - The mismatch_typical stretch row, 30 fixed-seed samples at tt.
+
+Review of the drawn circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - On the extracted leaves, supply rejection at ss_hot fell from 32.0 to 22.4 dB, although
+       the extracted devices alone give 31.0 dB. The bias runs from a 10 uA reference, so 1 fF
+       from VDD into IREF or VBN moves every pump current by about 0.06 uA/V at 1 MHz, and the
+       wiring holds tens of fF between nets that follow VDD and nets that must stay on VSS. No
+       single capacitor dominates. Taking out the ten largest and adding an ideal 20 pF on VBN
+       gave only 28.2 dB, and a 20 pF VBN bypass would slow the bias start past 1 us.
+     - serious
+     - Layout separation of the two families of nets in the bias and the core. The remaining fix
+       is in the circuit, a VSS-referenced bias with a stiffer reference node, and is open.
+     - The psr row on the extracted circuit, listed in the pending list with its best figure.

@@ -3,52 +3,53 @@
 set size(XMEP)  {w 1 l 0.15 nf 1}
 set size(XMEN)  {w 0.5 l 0.15 nf 1}
 set size(XMRC)  {w 4 l 0.5 nf 1}
-set size(XMRS)  {w 4.8 l 1.5 nf 4}
+set size(XMRS)  {w 9.6 l 3 nf 4}
 set size(XMRT)  {w 1 l 0.15 nf 1}
 set size(XMRU)  {w 1 l 0.15 nf 1}
 set size(XMSU)  {w 1 l 0.5 nf 1}
 set size(XMBC)  {w 0.5 l 3.5 nf 1}
-set size(XMP1S) {w 12 l 1.5 nf 1}
+set size(XMP1S) {w 24 l 3 nf 1}
 set size(XMP1C) {w 8 l 1 nf 1}
-set size(XMDS)  {w 192 l 1.5 nf 8}
+set size(XMDS)  {w 384 l 3 nf 16}
 set size(XMDC)  {w 128 l 1 nf 8}
 set size(XMN2C) {w 32 l 0.5 nf 8}
-set size(XMN2S) {w 38.4 l 1.5 nf 32}
-set size(XMBP)  {w 3.2 l 1 nf 2}
+set size(XMN2S) {w 76.8 l 3 nf 32}
+set size(XMBP)  {w 2.8 l 1 nf 2}
 set size(XMN3C) {w 8 l 0.5 nf 2}
-set size(XMN3S) {w 9.6 l 1.5 nf 8}
-set size(XMP4S) {w 48 l 1.5 nf 2}
+set size(XMN3S) {w 19.2 l 3 nf 8}
+set size(XMP4S) {w 96 l 3 nf 4}
 set size(XMP4C) {w 32 l 1 nf 2}
-set size(XMCP)  {w 9.6 l 1.5 nf 8}
-set size(XMP5S) {w 24 l 1.5 nf 1}
+set size(XMCP)  {w 38.4 l 3 nf 16}
+set size(XMP5S) {w 48 l 3 nf 2}
 set size(XMP5C) {w 16 l 1 nf 1}
 set size(XMKP)  {w 1 l 0.15 nf 1}
 set size(XMKC)  {w 1 l 0.15 nf 1}
 set size(XMKN)  {w 1 l 0.15 nf 1}
 set size(XMKB)  {w 1 l 0.15 nf 1}
 set size(XMKI)  {w 1 l 0.15 nf 1}
-set size(XCBP1) {w 10 l 10 nf 1}
-set size(XCBP2) {w 10 l 10 nf 1}
-set size(XCBC1) {w 10 l 10 nf 1}
 set size(XMPT)  {w 2 l 0.15 nf 1}
 set size(XMI1P) {w 1 l 0.5 nf 1}
 set size(XMI1N) {w 0.5 l 0.5 nf 1}
 set size(XMI2P) {w 2 l 0.15 nf 1}
 set size(XMI2N) {w 1 l 0.15 nf 1}
-set size(XRCP)  {w 4 l 75.69}
-set size(XRPT)  {w 0.35 l 116}
+set size(XRCP)  {w 4 l 45.41}
+set size(XRPT)  {w 0.35 l 105}
 set size(XCPT1) {w 32 l 32}
 set size(XCPT2) {w 32 l 32}
 set unit_nf(N) 2   ;# NMOS mirror unit
-set unit_nf(P) 1   ;# PMOS mirror unit
+set unit_nf(P) 2   ;# PMOS mirror unit
 
 # SETUP
 file mkdir build/layout
 cd build/layout
+# Start empty, because load reads the previous .mag back and the script would draw over it
+file delete modrin_bias.mag
 load modrin_bias
 set pdk sky130::sky130_fd_pr__
 set pitch 0.8      ;# bus and trunk pitch
-set spine {VSS VDD IREF EN VBP VBPC VBN VBNC VCP IBA PRE PREB ENB nr n2 n3 p1 pdd p4 p5 ncp rc}
+# Trunks run in families, P side at the left and the high-impedance nets IREF, VBN and nr
+# next to the rows. The VDD and VSS trunks and VSS shields keep the families apart.
+set spine {VBP VBPC pdd p1 p4 p5 PREB VDD EN ENB PRE rc ncp VSS VCP IBA n3 n2 VBNC shield nr shield VBN IREF}
 set ports {VDD VSS IREF EN VBP VBPC VBN VBNC VCP IBA PRE PREB}
 
 # DRAWING HELPERS
@@ -120,8 +121,9 @@ proc mos {inst type w l nf x y} {
 
 # MOS ROW
 # Gates rise on metal1 to their buses above the row, and every source or drain
-# drops on metal1 to its bus below. Every bus runs left to its trunk.
-proc row {ytop x0 units} {
+# drops on metal1 to its bus below. Every bus runs left to its trunk. GATES and STRIPS,
+# if given, set the bus order from the row outwards for the nets they name.
+proc row {ytop x0 units {gates {}} {strips {}}} {
     global geo pitch
     set gate_nets {}
     set strip_nets {}
@@ -131,6 +133,8 @@ proc row {ytop x0 units} {
         if {$gate ni $gate_nets} {lappend gate_nets $gate}
         foreach net $nets {if {$net ni $strip_nets} {lappend strip_nets $net}}
     }
+    set gate_nets [lreverse [ordered [lreverse $gate_nets] $gates]]
+    set strip_nets [ordered $strip_nets $strips]
     set i 0
     foreach net $gate_nets {
         set gate_y($net) [expr {$ytop - 0.5 - $i * $pitch}]
@@ -216,8 +220,15 @@ proc row {ytop x0 units} {
     return [list $x [expr {$bottom - 0.6 - $i * $pitch + 0.4}]]
 }
 
+# Nets named in ORDER first and in that order, then the others as they came
+proc ordered {nets order} {
+    set first [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
+    concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]
+}
+
 # Unit list of a common-centroid row: pattern letters name the devices, D is a dummy
-proc array_units {pattern names type w l nf gate nets dummy_net} {
+# and T a tap. A device may give its own finger count after its drain.
+proc array_units {pattern names type w l nf gate nets dummy_net {suffix ""}} {
     set units {}
     set count 0
     foreach letter [split $pattern ""] {
@@ -226,14 +237,15 @@ proc array_units {pattern names type w l nf gate nets dummy_net} {
             lappend units TAP
         } elseif {$letter eq "D"} {
             set strips [lrepeat [expr {$nf + 1}] $dummy_net]
-            lappend units [list XDUM_$type$count $type $w $l $nf $dummy_net $strips]
+            lappend units [list XDUM_$type$count$suffix $type $w $l $nf $dummy_net $strips]
         } else {
-            lassign [dict get $names $letter] inst drain
+            lassign [dict get $names $letter] inst drain fingers
+            if {$fingers eq ""} {set fingers $nf}
             set strips {}
-            for {set i 0} {$i <= $nf} {incr i} {
+            for {set i 0} {$i <= $fingers} {incr i} {
                 lappend strips [expr {$i % 2 ? $drain : $nets}]
             }
-            lappend units [list ${inst}_$count $type $w $l $nf $gate $strips]
+            lappend units [list ${inst}_$count$suffix $type $w $l $fingers $gate $strips]
         }
     }
     return $units
@@ -289,8 +301,15 @@ proc ring_tie {x y} {
 }
 
 # SPINE POSITIONS
-set x 0.0
+# The first trunk stands 2 um in from the edge, over the VDD sheet drawn below the P side trunks.
+set x 2.0
+set shields {}
 foreach net $spine {
+    if {$net eq "shield"} {
+        lappend shields [expr {$x + 0.25}]
+        set x [expr {$x + 0.8}]
+        continue
+    }
     set width [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
     set trunk_x($net) [expr {$x + $width / 2.0}]
     set trunk_w($net) $width
@@ -299,12 +318,12 @@ foreach net $spine {
 set rows_x [expr {$x + 3.0}]
 
 # PMOS MIRROR ARRAY
-# Sources and cascodes share one column order, so each leg sits over its cascode.
-set names {A {XMDS pdd} B {XMP4S p4} C {XMP1S p1} E {XMP5S p5}}
-set order AABAACEAABAA
-set units [array_units D[string range $order 0 5]T[string range $order 6 end]D $names pfet_01v8_lvt [fw XMDS] [len XMDS] $unit_nf(P) VBP VDD VDD]
-lset units 6 2 [fw XMP1S]
-lset units 8 2 [fw XMP5S]
+# Sources and cascodes share one column order.
+# Three tap strips and the ring keep every source finger within 15 um of an N tap (LU.3).
+set names {A {XMDS pdd} B {XMP4S p4} C {XMP1S p1 1} E {XMP5S p5}}
+set pattern DAATBAACTEAABTAAD
+set order [string map {D "" T ""} $pattern]
+set units [array_units $pattern $names pfet_01v8_lvt [fw XMDS] [len XMDS] $unit_nf(P) VBP VDD VDD]
 set ytop 0.0
 lassign [row $ytop $rows_x $units] pmos_right y
 set pmos_top [expr {$ytop + 0.8}]
@@ -322,7 +341,8 @@ foreach letter [split $order ""] {
     set w [expr {$letter eq "C" ? [fw XMP1C] : [fw XMDC]}]
     lappend cascodes [list ${name}_$count pfet_01v8_lvt $w [len XMDC] 1 VBPC [list $source $drain]]
 }
-lassign [row [expr {$y - 0.8}] $rows_x $cascodes] right y
+# P side drains first, the N side ones after them
+lassign [row [expr {$y - 0.8}] $rows_x $cascodes {} {pdd VBP p4 p1 p5 IBA VCP VBNC}] right y
 ring n [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$right + 0.8}] $cascode_top
 set y [expr {$y - 2.0}]
 
@@ -335,12 +355,9 @@ set units [list \
     [single XMRU pfet_01v8 ENB IREF VBN] \
     [single XMPT pfet_01v8 EN VDD rc] \
     [single XMI1P pfet_01v8 rc VDD PREB] \
-    [single XMI2P pfet_01v8 PREB VDD PRE] \
-    [single XCBP1 pfet_01v8 VBP VDD VDD] \
-    [single XCBP2 pfet_01v8 VBP VDD VDD] \
-    [single XCBC1 pfet_01v8 VBPC VDD VDD]]
+    [single XMI2P pfet_01v8 PREB VDD PRE]]
 set misc_top [expr {$y - 0.8}]
-lassign [row $misc_top $rows_x $units] right y
+lassign [row $misc_top $rows_x $units {} {VDD VBP VBPC ENB IREF VBN rc PREB PRE}] right y
 ring n [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$right + 0.8}] [expr {$misc_top + 0.8}]
 ring_tie [expr {$rows_x - 1.2}] $last_bus(VDD)
 set pmos_right [expr {max($pmos_right, $right)}]
@@ -348,15 +365,20 @@ rect nwell [expr {$rows_x - 2.0}] [expr {$y - 1.2}] [expr {$pmos_right + 1.6}] [
 set nwell_bottom [expr {$y - 1.2}]
 
 # NMOS MIRROR ARRAY
+# Two equal rows, each symmetric about its centre
 set names {A {XMN2S n2} B {XMN3S n3} C {XMRS nr}}
-set units [array_units DAABAAAAABACCABAAAAABAAD $names nfet_01v8 [fw XMN2S] [len XMN2S] $unit_nf(N) VBN VSS VSS]
+set units [array_units DAABAACAABAAD $names nfet_01v8 [fw XMN2S] [len XMN2S] $unit_nf(N) VBN VSS VSS]
 set nmos_top [expr {$nwell_bottom - 3.0}]
-lassign [row [expr {$nmos_top - 0.8}] $rows_x $units] nmos_right y
+lassign [row [expr {$nmos_top - 0.8}] $rows_x $units {} {VSS n3 n2 nr}] nmos_right y
+set units [array_units DAABAACAABAAD $names nfet_01v8 [fw XMN2S] [len XMN2S] $unit_nf(N) VBN VSS VSS _b]
+lassign [row [expr {$y - 0.4}] $rows_x $units {} {VSS n3 n2 nr}] right y
+set nmos_right [expr {max($nmos_right, $right)}]
 set units [list \
     [single XMRC nfet_01v8 VBNC nr IREF] \
     [single XMN2C nfet_01v8 VBNC n2 VBP] \
     [single XMN3C nfet_01v8 VBNC n3 VBPC]]
-lassign [row [expr {$y - 0.4}] $rows_x $units] right y
+lassign [row [expr {$y - 0.4}] $rows_x $units {} {IREF nr n2 VBP VBPC n3}] right y
+set cascode_vbp $last_bus(VBP)
 set nmos_right [expr {max($nmos_right, $right)}]
 ring p [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$nmos_right + 0.8}] $nmos_top
 ring_tie [expr {$rows_x - 1.2}] $last_bus(VSS)
@@ -374,7 +396,9 @@ set units [list \
     [single XMI1N nfet_01v8 rc VSS PREB] \
     [single XMI2N nfet_01v8 PREB VSS PRE]]
 set misc_top [expr {$y - 2.0}]
-lassign [row [expr {$misc_top - 0.8}] $rows_x $units] right y
+set gates {EN IREF VBNC VCP ENB rc PREB}
+set strips {VSS IREF VBN ENB VBNC ncp VCP IBA PRE PREB}
+lassign [row [expr {$misc_top - 0.8}] $rows_x $units $gates $strips] right y
 ring p [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$right + 0.8}] $misc_top
 ring_tie [expr {$rows_x - 1.2}] $last_bus(VSS)
 
@@ -433,12 +457,53 @@ set bottom [expr {$cap_bottom - 3.0}]
 
 # SPINE AND PINS
 foreach net $spine {
+    if {$net eq "shield"} continue
     set low [expr {[tcl::mathfunc::min {*}$taps($net)] - 0.3}]
     set high [expr {[tcl::mathfunc::max {*}$taps($net)] + 0.3}]
     if {$net in $ports} {set low $bottom}
     set half [expr {$trunk_w($net) / 2.0}]
     rect m3 [expr {$trunk_x($net) - $half}] $low [expr {$trunk_x($net) + $half}] $high
 }
+
+# VSS shields, from the bottom edge to the top of the trunks right of them. Every VSS bus
+# crosses them on the way to the VSS trunk and is tied to them there.
+set start 0
+foreach x $shields {
+    set start [expr {[lsearch -start $start $spine shield] + 1}]
+    set guarded [lsearch -all -inline -not -exact [lrange $spine $start end] shield]
+    set high [tcl::mathfunc::max {*}[concat {*}[lmap net $guarded {set taps($net)}]]]
+    set high [expr {$high + 0.3}]
+    rect m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] $high
+    foreach y $taps(VSS) {
+        if {$y < $high - 0.3} {via2 $x $y}
+    }
+}
+
+# VDD sheet on metal1 under the P side trunks, so that they face VDD and not the substrate.
+# It reaches under the VDD trunk, where the VDD buses are carried on to it.
+set sheet_top [expr {[tcl::mathfunc::max {*}$taps(VBP)] + 0.3}]
+set sheet_right [expr {$trunk_x(VDD) - 0.3}]
+rect m1 0 $bottom $sheet_right $sheet_top
+
+# Above the tops of the IREF and VBN trunks only P side and still nets cross to the n-well,
+# and the sheet reaches the well there.
+rect m1 $sheet_right [expr {[tcl::mathfunc::max {*}$taps(IREF)] + 1.2}] [expr {$rows_x - 2.0}] $sheet_top
+
+# A metal1 strip from the sheet runs under the VBP bus of the N cascode row, which
+# otherwise faces the substrate on its way over the N side.
+rect m1 $sheet_right [expr {$cascode_vbp - 0.2}] [expr {$rows_x - 1.7}] [expr {$cascode_vbp + 0.2}]
+
+# VDD shield on metal3 left of the VBP trunk, on the same VDD buses
+set shield_x 1.25
+rect m3 [expr {$shield_x - 0.25}] $bottom [expr {$shield_x + 0.25}] $sheet_top
+foreach y $taps(VDD) {
+    if {$y > $sheet_top - 0.3} continue
+    bus VDD $y $shield_x $trunk_x(VDD)
+    via1 [expr {$sheet_right - 0.3}] $y
+    via2 $shield_x $y
+}
+
+# Port pins on the bottom edge
 set index 0
 foreach net $ports {
     set half [expr {$trunk_w($net) / 2.0}]

@@ -5,7 +5,7 @@ set pcas {w 16 l 1 nf 10}          ;# P cascode XMPC
 set nfix {w 2.4 l 3 nf 35}         ;# N source fixed part XMNF
 set nctl {w 2.4 l 3 nf 10}         ;# N source control part XMNV
 set ncas {w 4 l 0.5 nf 10}         ;# N cascode XMNC
-set rctl {w 1 l 23.66}             ;# control resistor XRV
+set rctl {w 1 l 17.75}             ;# control resistor XRV
 set switch_p {w 16 l 0.35}         ;# P steering switches and the replica's on copy
 set switch_n {w 8 l 0.35}          ;# N steering switches and the replica's on copy
 set preset_n {w 6 l 0.15}          ;# XMTN
@@ -13,7 +13,7 @@ set preset_p {w 12 l 0.35}         ;# XMTP
 set drive_l 0.15
 set drive_w(UP) {4 2  2 1  2 1  0.42 0.42  0.42 0.42  2 2  2 2}   ;# P and N width of stages 1 to 7
 set drive_w(DN) {4 2  2 1  2 1  0.42 0.42  0.42 0.42  4 1  4 1}
-set cap {w 35 count 4 columns 2}   ;# replica capacitor Cr, MIM units
+set cap {w 35 count 6 columns 1}   ;# replica capacitor Cr, MIM units
 set psrc_rows 2
 set pcas_rows 1
 set nsrc_rows 5
@@ -32,10 +32,12 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set ports {VDD VSS UP DN OUT REP PRE PREB VBP VBPC VBN VBNC VCN}
-set spine {VSS UP VDD DN VBP VBPC VBN VBNC VCN PRE PREB OUT REP}   ;# VDD keeps UP and DN apart
+# P side columns at the left, then the supplies with UP and DN kept apart by VSS, and a VSS
+# shield before the N side bias. The VBN column has only the shield and VCN next to it.
+set spine {VBP VBPC PREB VDD UP VSS DN shield VBN VCN VBNC PRE OUT REP}
 set twins {{gpo gpr} {gno gnr} {OUT REP} {psp rsp} {psn rsn}}
 set step 0.6                       ;# track pitch
-set x0 18.0                        ;# left edge of the devices
+set x0 19.5                        ;# left edge of the devices
 set y 0.0                          ;# stacking height, bottom up
 
 proc um {value} { format %.3fum $value }
@@ -215,7 +217,10 @@ proc ring {kind net bus x1 y1 x2 y2 strips} {
         rect locali $x1 $strip $x2 [expr {$strip + $t}]
         rect $contact [expr {$x1 + 0.3}] $strip [expr {$x2 - 0.3}] [expr {$strip + $t}]
     }
-    if {$kind eq "p"} { rect nwell [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}] }
+    if {$kind eq "p"} {
+        set ::well [list [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]]
+        rect nwell {*}$::well
+    }
     set x [expr {$a + $t / 2}]
     set y [expr {$b + $t / 2}]
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -223,15 +228,23 @@ proc ring {kind net bus x1 y1 x2 y2 strips} {
     pin $bus $net $x $y
 }
 
+# Nets named in ORDER first and in that order, then the others as they came
+proc ordered {nets order} {
+    set first [lmap net $order {expr {$net in $nets ? $net : [continue]}}]
+    concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]
+}
+
 # A block of rows in one ring: the bus below the first row and the bus above the last one lie
-# outside the ring, the buses between rows inside it.
-proc block {tag kind rows} {
+# outside the ring, the buses between rows inside it. FIRST, if given, orders the tracks of the
+# bus below the first row from the bottom up.
+proc block {tag kind rows {first {}}} {
     set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
     set count [llength $rows]
     for {set r 0} {$r < $count} {incr r} {
         lassign [row_nets [lindex $rows $r] $kind] lower($r) upper($r)
     }
     if {$supply ni $lower(0)} { set lower(0) [linsert $lower(0) 0 $supply] }
+    set lower(0) [ordered $lower(0) $first]
     # resistors keep 0.48 um from tap diffusion (poly.9)
     set gap [expr {$kind eq "r" ? 1.0 : 0.4}]
     set strips {}
@@ -252,6 +265,7 @@ proc block {tag kind rows} {
     }
     set ::y [expr {$::y + $gap}]
     ring $kind $supply $tag.0.lo [expr {$::x0 - $gap}] $ring_y1 [expr {$::right - 0.3 + $gap}] $::y $strips
+    if {$kind eq "p"} { set ::wells($tag) $::well }
     set ::width [expr {max($::width, $::right + 1.0)}]
     set ::y [expr {$::y + 0.34 + 0.3}]
     bus $tag.[expr {$count - 1}].hi $upper([expr {$count - 1}])
@@ -348,8 +362,14 @@ proc unit {spec} { list [size $spec w] [size $spec l] }
 # PORT BUS
 set width 0.0
 set y 5.0
-bus ports {VBP VBPC VBN VBNC VCN PRE PREB OUT REP}
-foreach net {VBP VBPC VBN VBNC VCN PRE PREB OUT REP} { pin ports $net 0 "" }
+# N side tracks at the bottom, so that the P side columns start above them
+set port_order {VCN VBN VBNC PRE PREB VBPC VBP OUT REP}
+bus ports $port_order
+foreach net $port_order { pin ports $net 0 "" }
+# Cr gets a REP track of its own. A REP track on the port bus would pull the matched OUT track
+# out to the capacitor with it.
+bus cap {REP}
+set floor $y
 set y [expr {$y + 1.0}]
 
 # CONTROL RESISTORS
@@ -432,7 +452,8 @@ lassign [unit $pcas] w l
 set letters [list \
     A [list $plvt $w $l {ppd VBPC psp} [size $pcas nf]] \
     B [list $plvt $w $l {rpd VBPC rsp} [size $pcas nf]]]
-block pcas p [array_rows PC $pcas_rows $letters VDD]
+# Switch sources at the bottom, VDD next to the ring
+block pcas p [array_rows PC $pcas_rows $letters VDD] {rsp psp ppd rpd VDD}
 
 # P SOURCE ARRAY
 lassign [unit $psrc] w l
@@ -441,20 +462,29 @@ set letters [list \
     B [list $plvt $w $l {VDD VBP rpd} [size $psrc nf]]]
 block psrc p [array_rows PS $psrc_rows $letters VDD]
 
+# VDD track over the top VBP track, which otherwise faces the substrate along its upper edge
+bus cover {VDD}
+pin cover VDD [highest [lmap place $pins(psrc.1.hi,VBP) { lindex $place 0 }]] ""
+
+# One n-well from the P cascode ring up past the top VBP track and out to the left edge. The
+# VBPC, VDD, ppd, rpd and VBP tracks between and above the rings then lie over VDD, not over
+# the substrate.
+rect nwell 0 [lindex $wells(pcas) 3] [expr {max([lindex $wells(pcas) 2], [lindex $wells(psrc) 2])}] [expr {$y + 3.0}]
+
 # REPLICA CAPACITOR
-# Top plates meet on a metal4 strap below the array that drops to REP, and one metal3 sheet
-# joins the bottom plates to VSS.
-bus cap {REP VSS}
-set strap [expr {$y + 0.5}]
-set y [expr {$y + 3.0}]
+# One column of units right of the arrays, from the cap bus up. Top plates meet on a metal4 strap
+# below the column that drops to REP, and one metal3 sheet joins the bottom plates to the VSS strap.
+set strap [expr {$floor + 0.5}]
+set cap_x [expr {$width + 1.0}]
+set cap_y [expr {$floor + 3.0}]
 set w [size $cap w]
 set columns [size $cap columns]
 set rows [expr {([size $cap count] + $columns - 1) / $columns}]
-box [um $x0] [um $y] [um $x0] [um $y]
+box [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCR w $w l $w wmax $w lmax $w nx $columns ny $rows
 set celldef [instance list celldef XCR]
 if {![file exists $celldef.mag]} { writeall force $celldef }
-corner XCR $x0 $y
+corner XCR $cap_x $cap_y
 select cell XCR
 lassign [lmap value [select bbox] { expr {$value * 0.005} }] cap_left cap_bottom cap_right cap_top
 select clear
@@ -496,21 +526,22 @@ rect metal3 [expr {$xc - 0.22}] [expr {$track(cap,REP) - 0.2}] [expr {$xc + 0.22
 rect via2 [expr {$xc - 0.14}] [expr {$track(cap,REP) - 0.14}] [expr {$xc + 0.14}] [expr {$track(cap,REP) + 0.14}]
 pin cap REP $xc ""
 set xv [expr {[lindex $sheet 0] + 1.0}]
-rect metal3 [expr {$xv - 0.5}] [expr {$track(cap,VSS) - 0.2}] [expr {$xv + 0.5}] [expr {$sheet_bottom + 0.1}]
-rect via2 [expr {$xv - 0.14}] [expr {$track(cap,VSS) - 0.14}] [expr {$xv + 0.14}] [expr {$track(cap,VSS) + 0.14}]
-pin cap VSS $xv ""
-set width [expr {max($width, $cap_right + 1.0)}]
-set height [expr {$cap_top + 1.0}]
+rect metal3 [expr {$xv - 0.5}] 0.2 [expr {$xv + 0.5}] [expr {$sheet_bottom + 0.1}]
+foreach y {0.5 1.0 1.5} {
+    rect via2 [expr {$xv - 0.14}] [expr {$y - 0.14}] [expr {$xv + 0.14}] [expr {$y + 0.14}]
+}
+set width [expr {$cap_right + 1.0}]
 
 # WIRES
 # Each net on more than one bus gets a metal3 column: ports on the spine at the left edge,
 # inner nets over their pins, moved right until clear of other columns.
-set x 0.8
+# The first column stands 2 um in from the edge, over the VDD sheet drawn below the P side columns.
+set x 2.0
 foreach net $spine {
     set half [expr {$net in {VDD VSS} ? 0.8 : 0.17}]
     set column($net) [expr {$x + $half}]
     set column_half($net) $half
-    set x [expr {$x + 2 * $half + ($net eq "DN" ? 1.2 : 0.6)}]
+    set x [expr {$x + 2 * $half + 0.6}]
 }
 if {$x > $x0 - 1.5} { error "spine reaches the devices" }
 
@@ -521,6 +552,7 @@ foreach key [lsort [array names pins]] {
 }
 set spans {}
 foreach net $spine {
+    if {$net eq "shield"} continue
     set ys [lmap name $buses($net) { set track($name,$net) }]
     lappend spans [list $net $column($net) [lowest $ys] [highest $ys]]
 }
@@ -564,6 +596,25 @@ foreach key [lsort [array names pins]] {
     }
     set reach($key) [list [lowest $xs] [highest $xs]]
 }
+# VDD sheet on metal1 under the P side columns, so that they face VDD and not the substrate.
+# It starts between the PRE and PREB port tracks and reaches under the VDD column, where the
+# VDD tracks above it are carried on to it.
+set sheet_bottom [expr {$track(ports,PREB) - 0.3}]
+set sheet_top [expr {[highest $stops(VBP)] + 0.2}]
+set sheet_right [expr {$column(VDD) - 0.15}]
+rect metal1 0 $sheet_bottom $sheet_right $sheet_top
+set shield_x [expr {$column(VBP) - 0.94}]   ;# VDD shield column left of VBP
+rect metal3 [expr {$shield_x - 0.17}] $sheet_bottom [expr {$shield_x + 0.17}] $sheet_top
+foreach key [array names reach *,VDD] {
+    set y $track([lindex [split $key ,] 0],VDD)
+    if {$y < $sheet_bottom + 0.3 || $y > $sheet_top - 0.3} continue
+    set x [expr {$sheet_right - 0.3}]
+    lset reach($key) 0 [expr {min([lindex $reach($key) 0], $shield_x)}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$shield_x - 0.14}] [expr {$y - 0.14}] [expr {$shield_x + 0.14}] [expr {$y + 0.14}]
+}
+
 foreach pair $twins {
     lassign $pair one other
     foreach key [array names reach *,$one] {
@@ -590,6 +641,22 @@ foreach net [lsort [array names stops]] {
     foreach y $stops($net) {
         rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     }
+}
+
+# VSS shield from the VSS strap to the top of the columns it guards, tied to every VSS track
+# that crosses it
+set guarded [lrange $spine [expr {[lsearch $spine shield] + 1}] end]
+set top [highest [concat {*}[lmap net $guarded { set stops($net) }]]]
+set x $column(shield)
+rect metal3 [expr {$x - 0.17}] 0.2 [expr {$x + 0.17}] [expr {$top + 0.2}]
+set ties {0.5 1.0 1.5}
+foreach key [array names reach *,VSS] {
+    lassign $reach($key) low high
+    set y $track([lindex [split $key ,] 0],VSS)
+    if {$low < $x && $x < $high && $y < $top} { lappend ties $y }
+}
+foreach y $ties {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # SUPPLY STRAPS AND PINS
@@ -626,7 +693,8 @@ foreach name [cellname list children modrin_core] {
     if {![file exists $name.mag]} { writeall force $name }
 }
 select top cell
-puts "modrin_core: [format %.2f $width] x [format %.2f $height] um"
+lassign [lmap value [box values] { expr {$value * 0.005} }] left bottom right top
+puts "modrin_core: [format %.2f [expr {$right - $left}]] x [format %.2f [expr {$top - $bottom}]] um"
 save modrin_core
 gds write modrin_core.gds
 quit -noprompt

@@ -188,14 +188,20 @@ def test_reversed_current_gives_negative_gain(tmp_path):
 def test_swapped_up_and_dn_fail(tmp_path):
     record = tmp_path / "linearity.txt"
     linearity_record(record, swap=True)
-    with pytest.raises(MeasurementError, match="cycle 8 has a phase error of -0.2502 ns, the sequence has 0.2502 ns"):
+    with pytest.raises(MeasurementError, match="cycle 8 has a phase error of 0.6251 ns, the sequence has -0.6251 ns"):
         linearity.measure(record)
+
+
+def test_sign_alternates_every_cycle():
+    random = ERRORS[phase_drive.SETTLING_CYCLES :]
+    assert np.all(np.sign(random[1:]) == -np.sign(random[:-1]))
+    assert np.all(np.abs(random) <= phase_drive.MAX_ERROR)
 
 
 def test_other_seed_fails(tmp_path):
     record = tmp_path / "linearity.txt"
     linearity_record(record, errors=phase_drive.phase_errors(seed=8))
-    with pytest.raises(MeasurementError, match="cycle 8 has a phase error of -0.3461 ns, the sequence has 0.2502 ns"):
+    with pytest.raises(MeasurementError, match="cycle 8 has a phase error of -0.3270 ns, the sequence has -0.6251 ns"):
         linearity.measure(record)
 
 

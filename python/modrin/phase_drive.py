@@ -19,9 +19,12 @@ SCRIPT = "python/modrin/phase_drive.py"
 
 
 def phase_errors(seed=SEED, settling_cycles=SETTLING_CYCLES, random_cycles=RANDOM_CYCLES):
+    # The sign alternates and the size is drawn afresh every cycle.
     rng = np.random.default_rng(seed)
-    drawn = rng.uniform(-MAX_ERROR, MAX_ERROR, size=random_cycles)
-    return [0.0] * settling_cycles + [float(error) for error in drawn]
+    sizes = rng.uniform(0.0, MAX_ERROR, size=random_cycles)
+    first_sign = rng.choice([-1.0, 1.0])
+    signs = first_sign * (-1.0) ** np.arange(random_cycles)
+    return [0.0] * settling_cycles + [float(error) for error in signs * sizes]
 
 
 def stop_time(cycles):

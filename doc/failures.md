@@ -104,3 +104,93 @@ At an input of 0.7 V at ss_cold the tail had 0.112 V. The pair was widened from 
 Twelve fixed-seed samples at tt gave 7.5 mV of offset sigma. Degenerating the folding PMOS
 sources by 0.1 V and a 6/3 mirror brought it to 4.4 mV, still close to the 5 mV REP-to-OUT
 budget.
+
+## Switch drive
+
+### Drive chains that stretched the pulses
+The first internal drive had a weak input inverter (1.3/0.65 um) loaded by both paths and last
+stages skewed hard (1 and 1.5 um against 3 and 0.5 um) for make-before-break. In the locked run at
+tt, 1.62 V, mismatch sample 12 (`signoff sim signoff/modrin.toml locked --corner tt`), the OUT-side
+P gate rose 280 ps after UP fell but fell 150 ps after UP rose, the N side likewise, and the slow
+ramps turned small threshold offsets into width errors. That sample gave -10.3 fC in every cycle,
+and 5 of the 30 samples missed 4 fC. The input inverter went to 4/2 um, the inner stages to 2/1 um
+and the last stages to 2/2 um (P pair) and 4/1 um (N pair). Sample 12 then gave -0.12 fC and the
+worst of the 30 samples 1.42 fC in the same run.
+
+## Repairs after the first review
+
+### Supply bypass that did nothing
+Gate capacitors from VBP (1.8 pF) and VBPC (0.9 pF) to VDD moved the psr run at ss_hot from 31.31
+to 31.34 dB, because VBP already follows VDD through the P sources' own gate capacitance. The
+current moved with VDD because the P source had only 94 mV above its saturation voltage, with 42 uS
+of output conductance, while the OUT-side P switch dropped 0.175 V. They were removed. A 2 um
+cascode (29.6 and 30.7 dB in two widths) and a higher or lower VBPC (24.5 to 28.0 dB) made it
+worse. Sources of 480/3 um with 16 um P switches, and the VBPC diode at 2.8 um, gave 32.0 dB on the
+schematic at ss_hot.
+
+### Control part headroom bought with supply rejection
+A longer VBNC diode (L 3.5 to 4.5 um) raised the N source drain to 0.40 V and gave the control
+part 191 mV above saturation at ss_cold, but VBNC also biases the cascodes of the bias legs, and the
+psr run at ss_hot fell from 32.1 to 29.8 dB. It was reverted. The control resistor went from 10 to
+6 kOhm and the control part to half the fixed part's density instead, for 155 mV at ss_cold over
+0.7 to 1.05 V (S11, operating points of the dc bench). Cr went from 10 to 15 pF so that the higher
+gm_c leaves the loop's crossover where it was.
+
+### History of phase error: three attempts
+The linearity bench prints the worst departure of charge per cycle from its best straight line.
+On the schematic at tt the departure follows the error of the cycle before (1.7 fC per ns) and the
+VCN excursion of the replica loop (-0.044 fC per mV, correlation 0.84), so most of it is the main
+control part returning the dumped charge during the next pulses. These attempts were run on the
+linearity bench at tt (the first two with the earlier, randomly signed sequence):
+
+- Cr 10 to 15 pF together with the control resistor at 6 kOhm: 3.31 to 3.57 fC.
+- Cr 20 pF: 3.45 fC.
+- Rz 110 to 55 kOhm, halving the amplifier's flat gain: 1.92 to 0.97 fC with the alternating
+  sequence, but start-up at ss_cold went from 1.41 to 1.81 us and the S11 phase margin at ff_hot
+  from 67.8 to 60.8 degrees on the schematic, before any wiring. Not adopted.
+
+The departure scales with gm_c over Cr and with the flat gain. The first cut gave 1.39 fC on the
+same bench at tt, so the headroom repair of the control part cost 0.5 fC of it. The stretch row
+stays missed at the figure of the sign-off run.
+
+### Mismatch at typical
+The 30 samples at tt gave 1.89% worst. With the sources' threshold coefficients and gm/Id near 11,
+the pump-to-replica spread was about 0.9% from the P sources and 0.7% from the N sources. The P
+sources went from 360 to 1440 um2 and the N sources from 63 to 252 um2, with every mirror copy in
+the bias at the same unit finger (24/3 um P, 2.4/3 um N). The same 30 samples then gave 0.78% worst
+(`signoff sim signoff/modrin.toml dc --corner tt`, schematic). Start-up at ss_cold went from 0.79 to
+1.41 us, because VBP and VBN now carry four times the gate area.
+
+## Layout
+
+### Kit generators
+- The MIM generator stops at 30 um a side unless it is given `wmax` and `lmax`. A 2 x 2 array is
+  centred on the box, while a single device is placed at the box's lower-left corner.
+- The kit has no generic high-resistance poly generator. The 0.69 um generator with `w`, `wmin` and
+  `wmax` set extracts as the generic device at that width. A 0.35 um resistor extracts as the
+  fixed-width res_high_po_0p35 model, about 11% higher than the generic one, which made the
+  extracted preset release 11 to 24% slower. The preset resistor is now named res_high_po_0p35 in
+  the schematic, at 105 um for 117 kOhm.
+- Snake resistors extract longer than their straight parts add up to, because Magic counts the
+  bends. The bias and core resistors are drawn straight. The amplifier's snakes have finger lengths
+  chosen by trial extraction.
+- A snake resistor's end contacts stop at local interconnect, so LVS left them open until mcon and
+  metal1 were drawn on each end. The straight resistor cell has its own contacts, and extra ones
+  gave offset cut arrays (ct.1, ct.2, mcon.2).
+
+### Rules that the first drafts broke
+- 1504 via errors: the 0.23 um metal1 strips under via1 were narrower than the 0.26 um via that
+  Magic reads back from GDS. Every via1 now has a 0.26 x 0.32 um pad.
+- LU.3: P diffusion more than 15 um from an N tap in the 24 um fingers and in rows two deep inside
+  one ring. Each row got its own ring or a tap strip between rows.
+- poly.9 and rpm.2: resistors 0.4 um from tap diffusion and 1.3 um apart. They are now 1.0 um from
+  taps and 1.7 um apart.
+- Magic's `load` reads back an existing .mag, so a rerun drew over the old layout. Each script now
+  deletes its own .mag and .gds first.
+
+### Coupling on the amplifier's folding nodes
+The first amplifier layout was 1.4 to 1.6 dB worse than the schematic in VDD-to-VCN rejection,
+because one folding node ran 0.75 um from the vbp column (7.0 fF against 1.7 fF on the other). The
+tracks were ordered symmetrically and the fold columns kept clear. Also UP and DN first coupled by
+12.2 fF through metal3 columns running side by side for 120 um in the core, and a VDD column now
+runs between them (0.48 fF).
