@@ -21,7 +21,9 @@ Xbias vdd 0 iref en vbp vbpc vbn vbnc vcp iba pre preb modrin_bias
 Xcore vdd 0 up dn out rep pre preb vbp vbpc vbn vbnc vcn_core modrin_core
 Xamp vdd 0 en pre preb iba vcp rep out vcn_amp modrin_amp
 
-* ESTIMATED WIRE LOADS, AS IN THE TOP
+* WIRING BETWEEN THE BLOCKS
+* The leaves come in extracted, so only the top's own wires are added here. The extracted top puts
+* about 3 fF on VBP, 7 fF on VCN and REP and 25 fF on OUT. These estimates stay above that.
 Cw_vbp vbp 0 30f
 Cw_vbpc vbpc 0 20f
 Cw_vbn vbn 0 20f

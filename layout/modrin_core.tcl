@@ -11,8 +11,8 @@ set switch_n {w 8 l 0.35}          ;# N steering switches and the replica's on c
 set preset_n {w 6 l 0.15}          ;# XMTN
 set preset_p {w 12 l 0.35}         ;# XMTP
 set drive_l 0.15
-set drive_w(UP) {4 2  2 1  2 1  0.42 0.42  0.42 0.42  2 2  2 2}   ;# P and N width of stages 1 to 7
-set drive_w(DN) {4 2  2 1  2 1  0.42 0.42  0.42 0.42  4 1  4 1}
+set drive_w(UP) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4 4  4 4}   ;# P and N width of stages 1 to 7
+set drive_w(DN) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  8 2  8 2}
 set cap {w 35 count 6 columns 1}   ;# replica capacitor Cr, MIM units
 set psrc_rows 2
 set pcas_rows 1
@@ -395,9 +395,14 @@ set letters [list \
     B [list $nfet $w $l {rnd VBNC rsn} [size $ncas nf]]]
 block ncas n [array_rows NC $ncas_rows $letters VSS]
 
-# SWITCHES AND DRIVE
-# The UP chain sits left of the pump's switch pairs and the DN chain right of them, mirrored.
-# The replica's on copy stands between the two switches of its pair, the preset gate at the left.
+# DRIVE CHAINS
+# Each chain is one strip of columns: an N row, a 1.3 um channel, a P row with the chain's tracks
+# over it, and tap strips above and below. A column's P and N gates share one poly line,
+# contacted in the channel and tied on li to a stub in the slot beside the column. Sources run
+# straight to the tap strips and the supply tracks outside them, so that no inner net leaves the
+# strip. The always-on gate keeps its P and N gates apart, each with a contact and a slot of its
+# own. The column and track orders were picked from extractions of a few arrangements, and keep
+# u2 and u3 (d2 and d3) within 0.4 fF of each other.
 set stages {
     1 {VDD in n1} {VSS in n1}
     2 {VDD n1 n2} {VSS n1 n2}
@@ -407,45 +412,169 @@ set stages {
     6 {VDD n2 o6} {VSS n2 o6}
     7 {VDD n3 o7} {VSS n3 o7}
 }
+# stage, gates shared (pn) or apart (tg), mirrored, slot side
+set plan {{1 pn 0 -1} {6 pn 0 -1} {2 pn 0 -1} {4 pn 0 -1} {5 pn 1 -1} {3 tg 1 0} {7 pn 1 1}}
+set tracks {n3 n2 n1 o6 o7 in}     ;# tracks over the P row, bottom up
 set rename(UP) {in UP n1 u1 n2 u2 n3 u3 o6 gpo o7 gpr}
 set rename(DN) {in DN n1 d1 n2 d2 n3 d3 o6 gnr o7 gno}
+set pitch 1.5                      ;# column pitch, a gate stub fits between two columns
 
-proc chain {input kind} {
-    global stages rename drive_w drive_l pfet nfet
-    set units {}
-    foreach {stage pnets nnets} $stages {
-        set index [expr {2 * ($stage - 1) + ($kind eq "n")}]
-        set nets [string map $rename($input) [expr {$kind eq "p" ? $pnets : $nnets}]]
-        set model [expr {$kind eq "p" ? $pfet : $nfet}]
-        set name XM[string index $input 0]$stage[string toupper $kind]
-        lappend units [list $name $model [lindex $drive_w($input) $index] $drive_l $nets]
+# One finger without gate contacts. EDGE is the diffusion edge that faces the channel, SIDE is
+# where the channel lies.
+proc finger {name model w x edge side} {
+    set p [string match *pfet* $model]
+    set half [expr {$::drive_l / 2.0 + 0.29 + 0.18 * $p}]
+    set end [expr {$p ? 0.31 : 0.13}]
+    set y0 [expr {$side eq "up" ? $edge - $w - $end : $edge - $end}]
+    set wanted [list [expr {$x - $half}] $y0 [expr {$x + $half}] [expr {$y0 + $w + 2 * $end}]]
+    box [um [lindex $wanted 0]] [um $y0] [um [lindex $wanted 0]] [um $y0]
+    magic::gencell sky130::$model $name w $w l $::drive_l nf 1 guard 0 topc 0 botc 0
+    select cell $name
+    set drawn [lmap value [select bbox] { expr {$value * 0.005} }]
+    foreach a $drawn b $wanted {
+        if {abs($a - $b) > 0.003} { error "$name is drawn at $drawn, not $wanted" }
     }
-    return $units
+    select clear
 }
 
-proc mirrored {units} {
-    lmap unit [lreverse $units] { lset unit 4 [lreverse [lindex $unit 4]] }
+# Poly contact at X Y, joined on li to a metal1 pad at SLOT
+proc gate_tap {x y slot} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {min($x - 0.165, $slot - 0.085)}] [expr {$y - 0.085}] [expr {max($x + 0.165, $slot + 0.085)}] [expr {$y + 0.085}]
+    rect viali [expr {$slot - 0.085}] [expr {$y - 0.085}] [expr {$slot + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$slot - 0.13}] [expr {$y - 0.16}] [expr {$slot + 0.13}] [expr {$y + 0.16}]
 }
+
+# Tap strip from X1 to X2 with its lower edge at Y, tied to the metal1 stubs that cross it at XS
+proc tap_strip {kind x1 x2 y xs} {
+    set tap [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    rect $tap $x1 $y $x2 [expr {$y + 0.34}]
+    rect locali $x1 $y $x2 [expr {$y + 0.34}]
+    rect $contact [expr {$x1 + 0.3}] $y [expr {$x2 - 0.3}] [expr {$y + 0.34}]
+    set yc [expr {$y + 0.17}]
+    foreach x $xs {
+        rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    }
+}
+
+proc drive {input} {
+    global stages plan tracks rename drive_w drive_l pitch pfet nfet x0
+    set tag drive.$input
+    set letter [string index $input 0]
+    set first [expr {$x0 + 1.2}]
+    set last [expr {$first + ([llength $plan] - 1) * $pitch}]
+
+    # widths
+    set columns {}
+    set nmax 0.0
+    set pmax 0.0
+    foreach column $plan {
+        lassign $column stage kind flip side
+        set index [expr {2 * ($stage - 1)}]
+        set wp [lindex $drive_w($input) $index]
+        set wn [lindex $drive_w($input) [expr {$index + 1}]]
+        set pmax [expr {max($pmax, $wp)}]
+        set nmax [expr {max($nmax, $wn)}]
+        lappend columns [list $stage $kind $flip $side $wp $wn]
+    }
+
+    # heights
+    bus $tag.lo {VSS}
+    set strip_low [expr {$::y + 0.3}]
+    set ntop [expr {$strip_low + 0.34 + 0.4 + 0.13 + $nmax}]
+    set pbottom [expr {$ntop + 1.3}]
+    set ::y $pbottom
+    bus $tag [string map $rename($input) $tracks]
+    set strip_high [expr {max($::y, $pbottom + $pmax + 0.31) + 0.4}]
+    set ::y [expr {$strip_high + 0.34}]
+    bus $tag.hi {VDD}
+
+    # columns
+    set strip [expr {$drive_l / 2.0 + 0.145}]
+    set k 0
+    foreach column $columns {
+        lassign $column stage kind flip side wp wn
+        set x [expr {$first + $k * $pitch}]
+        foreach {number pnets nnets} $stages { if {$number == $stage} break }
+        set gates {}
+        foreach row {p n} w [list $wp $wn] nets [list $pnets $nnets] {
+            set nets [string map $rename($input) $nets]
+            if {$flip} { set nets [lreverse $nets] }
+            lassign $nets left gate right
+            dict set gates $row $gate
+            if {$row eq "p"} {
+                finger XM$letter${stage}P$k $pfet $w $x $pbottom down
+                set edge $pbottom
+            } else {
+                finger XM$letter${stage}N$k $nfet $w $x $ntop up
+                set edge $ntop
+            }
+            foreach net [list $left $right] sign {-1 1} {
+                set at [expr {$x + $sign * $strip}]
+                switch $net {
+                    VDD { pin $tag.hi VDD $at $edge; lappend ties(n) $at }
+                    VSS { pin $tag.lo VSS $at $edge; lappend ties(p) $at }
+                    default { pin $tag $net $at $edge }
+                }
+            }
+        }
+        # gate contacts
+        # Gates apart get the N contact low and the P contact high. The P contact stands 0.4 um
+        # off the P diffusion, which licon.9 wants at least 0.32 um from its centre.
+        if {$kind eq "tg"} {
+            set taps [list n [expr {$ntop + 0.3}] -1 p [expr {$pbottom - 0.4}] 1]
+            rect poly [expr {$x - 0.075}] $ntop [expr {$x + 0.075}] [expr {$ntop + 0.3}]
+            rect poly [expr {$x - 0.075}] [expr {$pbottom - 0.4}] [expr {$x + 0.075}] $pbottom
+        } else {
+            set taps [list n [expr {($ntop + $pbottom) / 2.0}] $side]
+            rect poly [expr {$x - 0.075}] $ntop [expr {$x + 0.075}] $pbottom
+        }
+        foreach {row y sign} $taps {
+            set slot [expr {$x + $sign * $pitch / 2.0}]
+            gate_tap $x $y $slot
+            set gate [dict get $gates $row]
+            switch $gate {
+                VDD { pin $tag.hi VDD $slot $y; lappend ties(n) $slot }
+                VSS { pin $tag.lo VSS $slot $y; lappend ties(p) $slot }
+                default { pin $tag $gate $slot $y }
+            }
+        }
+        incr k
+    }
+
+    # taps and n-well
+    set left [expr {$first - $pitch / 2.0 - 0.5}]
+    set right [expr {$last + $pitch / 2.0 + 0.5}]
+    tap_strip p $left $right $strip_low $ties(p)
+    tap_strip n $left $right $strip_high $ties(n)
+    rect nwell [expr {$left - 0.25}] [expr {$pbottom - 0.31}] [expr {$right + 0.25}] [expr {$strip_high + 0.34 + 0.25}]
+    set ::width [expr {max($::width, $right + 1.0)}]
+}
+
+# SWITCHES AND DRIVE
+# The DN chain sits right below the N switch pairs and the UP chain right above the P pairs. The
+# replica's on copy stands between the two switches of its pair, the preset gate at the left.
+drive DN
 
 lassign [unit $switch_n] w l
 set nrow [list \
     [list XMTN $nlvt [size $preset_n w] [size $preset_n l] {OUT PRE REP}] \
-    {*}[chain UP n] \
     [list XMNO $nfet $w $l {OUT gno psn}] \
     [list XRNR $nfet $w $l {rsn VDD REP}] \
-    [list XMNR $nfet $w $l {psn gnr REP}] \
-    {*}[mirrored [chain DN n]]]
+    [list XMNR $nfet $w $l {psn gnr REP}]]
 block nsw n [list $nrow]
 
 lassign [unit $switch_p] w l
 set prow [list \
     [list XMTP $plvt [size $preset_p w] [size $preset_p l] {OUT PREB REP}] \
-    {*}[chain UP p] \
     [list XMPO $plvt $w $l {OUT gpo psp}] \
     [list XRPR $plvt $w $l {rsp VSS REP}] \
-    [list XMPR $plvt $w $l {psp gpr REP}] \
-    {*}[mirrored [chain DN p]]]
+    [list XMPR $plvt $w $l {psp gpr REP}]]
 block psw p [list $prow]
+
+drive UP
 
 # P CASCODE ARRAY
 lassign [unit $pcas] w l
