@@ -21,7 +21,7 @@ Vout out 0 0.85
 .control
 save i(vout) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vcn) v(xdut.vcp) v(xdut.rep)
 * S11: the output takes IUP - IDN
-dc vout 0.6 1.15 0.01
+dc vout 0.7 1.05 0.025
 let inet = i(vout)
 meas dc inet_max max inet from=0.7 to=1.05
 meas dc inet_min min inet from=0.7 to=1.05
@@ -37,7 +37,7 @@ meas dc vcp find v(xdut.vcp) at=0.85
 * S10: the output takes IUP alone, the replica loop sits at its lower rail
 alterparam dn_on=0
 reset
-dc vout 0.6 1.15 0.01
+dc vout 0.7 1.05 0.025
 let iup = i(vout)
 let idn = iup - dc1.inet
 meas dc iup_mid find iup at=0.85

@@ -194,3 +194,32 @@ because one folding node ran 0.75 um from the vbp column (7.0 fF against 1.7 fF 
 tracks were ordered symmetrically and the fold columns kept clear. Also UP and DN first coupled by
 12.2 fF through metal3 columns running side by side for 120 um in the core, and a VDD column now
 runs between them (0.48 fF).
+
+### Drive chain wiring moved the charge
+On the first drawn top the charge row read 4.6 fC at tt and 9.75 fC at ss_hot
+(`signoff run signoff/modrin_top.toml`), against 0.09 fC on the schematic. The inner nets of the
+two drive chains carried 18 to 26 fF of wire each. The inverting side and the always-on gate slow
+differently under the same load, so the wire widened one pair's pulse against the other's (on the
+schematic, 25 fF on u2 and d2 alone gave 2.0 fC). The stages were made twice as strong, and each
+chain was redrawn as one compact strip beside its switch pair, with the two chains identical copies.
+u2, u3, d2 and d3 now carry about 5 fF each, within 0.3 fF of their partner, and the row reads
+2.86 fC worst (ss_hot) in the same configuration.
+
+### Supply rejection lost to wiring
+The extracted leaves gave 22.4 dB at ss_hot against 32.0 dB on the schematic
+(`signoff sim signoff/modrin.toml psr --corner ss_hot`), and the extracted devices with every
+capacitor removed 31.0 dB. The bias runs from a 10 uA reference, so 1 fF from VDD into IREF or VBN
+moves every pump current by about 0.06 uA/V at 1 MHz. Removing single capacitors ranked IREF to VDD
+(12.9 fF), VBN to VBPC (12.3 and 6.1 fF) and VBP to VSS (20.1 fF) first, with no single one
+dominating. These attempts were made:
+
+- Bias and core rewired so that nets that follow VDD and nets that stay on VSS never run side by
+  side, with VSS and VDD shield tracks, a metal1 VDD sheet under the P-side trunks and an n-well
+  under the VBP tracks: 22.4 to 29.7 dB at ss_hot on the extracted leaves, 29.3 to 29.4 dB on the
+  extracted top.
+- An ideal 10 pF from VBN to VSS on the extracted leaves: +1.1 dB. A real one would charge from the
+  10 uA diode and slow the bias start by about 0.7 us, so it was not drawn.
+- Before the rewiring, on the extracted leaves: VBN made ten times stiffer by an ideal element gave
+  28.2 dB, and so did the ten largest couplings removed together with an ideal 20 pF on VBN. The
+  rest is spread over VBPC, VBP and the devices' own cells, so the remaining fix is in the circuit
+  (a reference node that does not hang on a 10 uA diode).
