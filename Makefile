@@ -21,10 +21,12 @@ blocks:
 	  scripts/kitsim $$deck $(CORNER) || exit 1; \
 	done
 
-# generated figure for the README, from the locked run at tt
-plots:
+# generated figures for the README: the locked run at tt and the drawn top
+PYTHON_EXE ?= python3
+plots: layout
 	signoff sim signoff/modrin.toml locked --corner tt
-	python3 python/modrin/plot_locked.py build/signoff/modrin.sim.locked/spec/locked/tt/locked.txt doc/locked_tt.png "Locked run at tt"
+	python3 python/modrin/plot_locked.py build/signoff/modrin.sim.locked/spec/locked/tt/locked.txt doc/locked_tt.png "Locked run at tt, extracted top"
+	$(PYTHON_EXE) python/modrin/plot_layout.py build/layout/modrin.gds doc/layout_top.png
 
 # GDS and .mag of every block, then the top, under build/layout
 layout: $(addprefix layout-,$(LAYOUT_BLOCKS) modrin)

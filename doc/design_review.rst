@@ -133,7 +133,8 @@ found. The figures after each fix name the run that made them.
      - moderate
      - The P sources are 480/3 um and the P switches 16 um wide, so the source keeps more than its
        saturation voltage. Gate capacitors from VBP and VBPC to VDD changed nothing and were
-       removed. The extracted circuit is far below the schematic (row E1).
+       removed. The schematic has 33.4 dB at ss_hot, but the extracted circuit misses 30 dB
+       (row E1).
      - The psr row on the extracted circuit.
    * - L4
      - IBA floated with EN low and 3.1 uA went into the compensation network.
@@ -153,7 +154,8 @@ found. The figures after each fix name the run that made them.
    * - L6
      - Plain ngspice stops on the pump's 1.2 um control fingers without ``set ngbehavior=hsa``.
      - minor
-     - The README gives the .spiceinit lines that a user's deck needs.
+     - The README gives the .spiceinit lines that a user's deck needs. The present netlists, with
+       2.4 um N fingers, also ran without them in a plain operating point at tt.
      - The README's use section.
    * - L7
      - The stretch mismatch row read the nominal circuit (3e-6%). Its 30 samples give 1.89%.
@@ -182,6 +184,8 @@ Review of the drawn circuit
        single capacitor dominates. Taking out the ten largest and adding an ideal 20 pF on VBN
        gave only 28.2 dB, and a 20 pF VBN bypass would slow the bias start past 1 us.
      - serious
-     - Layout separation of the two families of nets in the bias and the core. The remaining fix
-       is in the circuit, a VSS-referenced bias with a stiffer reference node, and is open.
+     - Layout separation of the two families of nets in the bias and the core, with VSS and VDD
+       shields, took ss_hot to 29.4 dB on the extracted top (30.3 to 31.1 dB at the other
+       corners). The remaining fix is in the circuit, a reference node that does not hang on the
+       10 uA diode, and is open.
      - The psr row on the extracted circuit, listed in the pending list with its best figure.
