@@ -11,53 +11,101 @@ OUT and moves VCN, the gate of a small control part in every N source. In locked
 sources dump into REP, so the loop balances IUP against IDN at the voltage of OUT itself, and the
 source nodes sit at the same voltage whichever way they are steered.
 
+UP and DN are the only switch inputs. Inside the pump each of them drives one short chain that
+makes both gates of its switch pair from the same edge, through two paths of equal depth, so the
+charge does not depend on the timing of complementary inputs. The P pair crosses low and the N pair
+high, so each pair makes before it breaks.
+
 ```
- IREF 10 uA -->+-------------+  VBP VBPC VBN VBNC  +----------- modrin_core ------------+
- EN ---------->| modrin_bias |-------------------->| modrin_pump                        |
-               |  cascode    |  VCP  PRE PREB      |   P source -- SP --+-- UPB --> OUT |---> OUT
-               |  mirror,    |-------+             |                    +-- UP  --> REP |
-               |  preset RC  |       |             |   N source -- SN --+-- DN  <-- OUT |
-               +------+------+       |             |   (VBN part, VCN   +-- DNB <-- REP |
-                      | IBA          |             |    control part)                   |
-               +------v------+       |     VCN     | modrin_replica                     |
-  REP ---- INP>| modrin_amp  |<------+------------>|   P source -- REP -- N source      |
-  OUT ---- INM>| two stages  |-------------------->|   Cr 10 pF on REP, PRE gate to OUT |
-               +-------------+                     +------------------------------------+
+ IREF 10 uA -->+-------------+  VBP VBPC VBN VBNC  +------------- modrin_core --------------+
+ EN ---------->| modrin_bias |-------------------->| modrin_pump                            |
+               |  cascode    |  VCP  PRE PREB      |   UP --> drive --+-- gpo: SP --> OUT   |---> OUT
+               |  mirror,    |-------+             |                  +-- gpr: SP --> REP   |
+               |  preset RC  |       |             |   DN --> drive --+-- gno: SN <-- OUT   |
+               +------+------+       |             |                  +-- gnr: SN <-- REP   |
+                      | IBA          |             |   (N source: VBN part, VCN control)    |
+               +------v------+       |     VCN     | modrin_replica                         |
+  REP ---- INP>| modrin_amp  |<------+------------>|   P source -- REP -- N source          |
+  OUT ---- INM>| two stages  |-------------------->|   Cr 15 pF on REP, PRE gate to OUT     |
+               +-------------+                     +----------------------------------------+
 ```
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate, the only ground |
+| IREF | current input | 10 uA, sunk by an NMOS diode |
+| EN | 1.8 V level | high runs the pump, low cuts every current |
+| UP | 1.8 V level | PFD up pulse |
+| DN | 1.8 V level | PFD down pulse |
+| OUT | analog | to the loop filter, 0.7 to 1.05 V |
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, not from a layout, and was made
-by `signoff run signoff/modrin.toml` (the spec check of `make test`) on the circuit as committed.
-The worst corner is named. The layout and the Verilog-A model are not built yet, so nothing here is
-extracted and no figure comes from the model.
+Every row of the specification is judged on the extracted layout. The figures below come from
+`make test` on commit f3eb462 in the work tree (signoff run signoff/modrin.toml, which simulates
+the extracted top for every bench that instantiates `modrin` and the extracted leaves for the loop
+bench). The schematic column comes from the same configuration run on the schematic netlists of the
+same commit, with no wire loads. The worst corner or sample is named. No figure comes from a model,
+which is not built yet.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Extracted | Where | Schematic | Where |
+|---|---|---|---|---|---|
+| Net charge per cycle | at most 4 fC | 2.86 fC | ss_hot | 1.89 fC | ff_hot |
+| Net charge per cycle, 30 samples at tt and 1.62 V | at most 4 fC | 3.76 fC | sample 28 | 1.29 fC | sample 6 |
+| Phase-error-to-charge gain at tt | 95 to 105 uA | 97.9 uA | tt | 100.6 uA | tt |
+| Phase-error-to-charge gain | 90 to 110 uA | 97.6 uA | ff_hot | 102.0 uA | ss_cold |
+| UP/DN mismatch, 30 samples at tt and 1.62 V | at most 5% | 1.26% | sample 21 | 0.76% | sample 27 |
+| Current compliance over 0.7 to 1.05 V | within 5% | 0.14% | ss_hot | 0.13% | ss_hot |
+| Phase margin, lower of S00 and S11 | at least 55 deg | 66.9 deg | ff_hot | 67.8 deg | ff_hot |
+| Supply rejection at 1 MHz | at least 30 dB | **29.4 dB** | ss_hot | 33.4 dB | ss_hot |
+| Start-up from enable | at most 2 us | 1.46 us | ss_hot | 1.40 us | ss_hot |
+| Supply power at tt | at most 1.2 mW | 0.71 mW | tt | 0.70 mW | tt |
+| Mismatch at typical, 30 samples (stretch) | at most 1% | 1.26% | sample 21 | 0.76% | sample 27 |
+| Model against transistors | at most 0.5 pp | not built | | | |
+| Reference spur (stretch, model estimate) | at most -70 dBc | not built | | | |
+| Start-up after an EN-low pulse of 0.1 to 1 us (own row) | at most 2 us | 1.25 us | ss_cold, 1 us | 1.18 us | ss_cold, 0.3 us |
+| Net charge with UP and DN up to 100 ps apart (own row) | at most 4 fC | 3.06 fC | ss_hot, -100 ps, 200 ps edges | 2.21 fC | ff_hot, +100 ps, 200 ps edges |
+| Departure from a straight line, phase error new every cycle (own stretch row) | at most 1 fC | 2.08 fC | ss_cold | 2.03 fC | ss_cold |
+| Supply current with EN low, beyond IREF (own row) | at most 1 uA | 0.94 uA | ff_hot | 0.94 uA | ff_hot |
+
+Supply rejection misses 30 dB at ss_hot on the extracted top, although the schematic has 3.4 dB of
+margin. The bias hangs on the 10 uA reference, so a few tens of fF of wiring between nets that
+follow VDD and nets that must stay on VSS are enough to move every pump current. Rewiring the bias
+and core into shielded families of nets took it from 22.4 to 29.4 dB. The row stands in
+`signoff/pending` with this figure, and the design failures record the attempts.
+
+The blocks are signed off on their own too (kind analog, DRC in Magic's full rules and the kit's
+KLayout deck, LVS, and one row each), in the same run:
+
+| Configuration | Row | Limit | Extracted worst |
 |---|---|---|---|
-| Net charge per cycle | at most 4 fC | 0.147 fC | ss_hot |
-| Phase-error-to-charge gain at tt | 95 to 105 uA | 99.5 uA | tt |
-| Phase-error-to-charge gain | 90 to 110 uA | 101.3 uA | ss_cold (99.1 at ff_hot) |
-| UP/DN mismatch, 30 fixed-seed samples at tt and 1.62 V | at most 5% | 1.89% | sample 8 |
-| Current compliance over 0.7 to 1.05 V | within 5% | 0.32% | ss_hot |
-| Phase margin, lower of S00 and S11 | at least 55 deg | 70.3 deg | ff_hot |
-| Supply rejection at 1 MHz | at least 30 dB | 31.3 dB | ss_hot |
-| Start-up from enable | at most 2 us | 1.03 us | ff_hot |
-| Start-up after an EN-low pulse of 0.1 to 1 us | at most 2 us | 0.79 us | ss_cold |
-| Supply power at tt | at most 1.2 mW | 0.67 mW | tt |
-| Model against transistors | at most 0.5 pp | not built | |
-| Reference spur (stretch, model estimate) | at most -70 dBc | not built | |
+| modrin_bias | preset release after EN | 0.25 to 0.8 us | 0.69 us at ss_cold |
+| modrin_core | P source current into OUT | 90 to 110 uA | 99.9 to 100.6 uA |
+| modrin_amp | amplifier VDD-to-VCN gain at 1 MHz | at most -33 dB | -35.8 dB at ss_cold |
+| modrin_top | net charge per cycle of the drawn top | at most 4 fC | 2.86 fC at ss_hot |
 
-The stretch mismatch row at tt reads 3e-6% because the nominal circuit has no mismatch and the
-replica loop cancels the systematic error by construction. The sampled figure above is the one
-that means something. Outside CI, the startup bench was also run with OUT held at 0.7 and 1.05 V
-at every corner (`signoff sim signoff/modrin.toml startup --at vout=0.7,1.05`), with 1.04 us
-worst at ff_hot and 0.7 V.
+The crossings of the ranges (ss and -40 C and 85 C at 1.98 V, ff at both temperatures at 1.62 V,
+tt with high and low passives, sf and fs at 85 C and 1.62 V) are in `doc/crossings.md`. Every
+block bench holds there. Supply rejection misses 30 dB at two of them (29.9 dB at ss, 85 C,
+1.98 V and 29.5 dB at fs, 85 C, 1.62 V), for the same reason as above, and start-up is slowest
+at ss, -40 C, 1.98 V (1.78 us).
+
+![The drawn top: bias at the upper left, amplifier at the lower left, core with Cr at the right](doc/layout_top.png)
+
+The top is 298 x 390 um. The picture is generated by `make plots` (`python/modrin/plot_layout.py`
+on build/layout/modrin.gds).
 
 ![Charge per cycle and one matched pulse in the locked run at tt](doc/locked_tt.png)
 
-The plot is generated by `make plots` (`python/modrin/plot_locked.py` on the locked run at tt). It
-shows the net charge of each reference cycle and the filter current around one matched pulse,
-where the edge spikes of the switches cancel to 0.08 fC.
+The locked plot is generated by `make plots` (`python/modrin/plot_locked.py` on the locked run at
+tt of the extracted top). It shows the net charge of each reference cycle and the filter current
+around one matched pulse. The ripple of about 10 uA on the filter current between pulses is
+ngspice's trapezoidal integration ringing on the extracted netlist: the same deck run with Gear
+integration (outside sign-off) has 0.001 uA rms there and gives 1.86 fC of net charge against
+1.75 fC, with the same gain.
 
 What is not met or not built stands in `signoff/pending`. The design faults found in review are in
 `doc/design_review.rst`, and the failures met while building are in `doc/failures.md`.
@@ -66,30 +114,48 @@ What is not met or not built stands in `signoff/pending`. The design faults foun
 
 ```
 make          # the locked testbench at tt, with its figures
-make test     # the charge measurement's tests, then signoff on every configuration, then the pending list
+make test     # the Python tests, the layouts, then signoff on every configuration, then the pending list
 ```
 
-`make bench BENCH=dc CORNER=ss_cold` runs one sign-off testbench at one corner, and `make blocks`
-runs the block testbenches in `benches/blocks/` at tt outside sign-off.
+`make bench BENCH=dc CORNER=ss_cold` runs one sign-off testbench at one corner, `make layout` draws
+every block and the top into `build/layout/` (GDS and .mag, never committed), `make blocks` runs the
+block testbenches in `benches/blocks/` at tt outside sign-off, `make crossings` runs the quick
+benches at the crossings of the ranges and writes `doc/crossings.md`, and `make plots` remakes the
+two pictures in `doc/`.
 
-The project needs ngspice, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy, pytest and
-matplotlib, and the `signoff` command installed on the machine. `signoff` is the project's
-sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Magic, Netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with
+numpy, pytest and matplotlib, and the `signoff` command installed on the machine. `signoff` is the
+project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`.
+
+To simulate the netlists in your own deck with plain ngspice, put these lines in a `.spiceinit`
+beside the deck. Without `ngbehavior=hsa` some N finger sizes of the kit stop ngspice on a fatal
+BSIM4 parameter check (Pclm negative). The first cut's 1.2 um fingers did, and the present netlists
+(2.4 um fingers) ran without it in a plain operating point at tt.
+
+```
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+```
+
+and load the kit with `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (or ss, ff).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, and the top `modrin` with estimated wire loads |
-| benches/ | the sign-off testbenches (locked, dc, loop, psr, startup) |
-| benches/blocks/ | block testbenches used while designing, run with `scripts/kitsim` |
-| python/modrin/ | the charge-per-cycle measurement, the locked testbench's post step |
-| tests/ | pytest tests of the measurement and of the netlists, and their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
-| doc/ | the review table and the design failures |
+| cells/ | one SPICE subcircuit per block, and the top `modrin` |
+| layout/ | one Magic Tcl script per block and one for the top |
+| benches/ | the sign-off testbenches (locked, dc, loop, psr, startup, skew, linearity, disabled) |
+| benches/blocks/ | block testbenches, three of them rows of the block configurations |
+| python/modrin/ | the charge measurements (locked, skew, linearity), the linearity drive, the crossings table and the plots |
+| tests/ | pytest tests of the measurements and of the netlists, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configurations, the locked limits (an exact copy) and the pending list |
+| crossings/ | the configuration of the outside-CI crossing runs |
+| doc/ | the review table, the design failures, the crossings table and the pictures |
 
-The first cut of the bias, pump and replica netlists was typed out by a short script that also
+`benches/linearity_drive.inc` is generated by `python/modrin/phase_drive.py` (its first line says
+so). The first cut of the bias, pump and replica netlists was typed out by a short script that also
 computed the junction areas. The script is not kept, and the netlists have been edited by hand
-since. The estimated wire loads on the top's nets are plain capacitors, because the PDK has no wire
-device. They go once the top is drawn and extracted.
+since.

@@ -223,3 +223,19 @@ dominating. These attempts were made:
   28.2 dB, and so did the ten largest couplings removed together with an ideal 20 pF on VBN. The
   rest is spread over VBPC, VBP and the devices' own cells, so the remaining fix is in the circuit
   (a reference node that does not hang on a 10 uA diode).
+
+## Simulation
+
+### Ringing of the trapezoidal method on the extracted top
+The locked run of the extracted top at tt showed about 10.9 uA rms on the filter current between
+pulses, with a period near 80 ps, against 0.45 uA on the schematic. The same deck with
+`method=gear`, run by hand outside sign-off, has 0.001 uA rms there and gives 1.86 fC of net
+charge against 1.75 fC with the trapezoidal method, with the same gain (97.9 uA). The ringing is
+numerical and its mean is 5 nA, so the sign-off figures stand, but the benches still run the
+default method.
+
+### Time of a whole sign-off run
+On the extracted top a locked run takes 3 to 4 minutes and the first dc bench, which swept 56
+points in each state with gmin stepping at every point, 2 to 4 minutes per sample. The dc sweep now
+takes the 15 points of 0.7 to 1.05 V in 25 mV steps, and the skew row runs delays of -100, 0 and
++100 ps. `make test` still took 49 minutes in the work tree with the crossings running beside it.
