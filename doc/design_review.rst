@@ -78,7 +78,7 @@ C1 and C2 come from a second reading of the plan.
      - Every row is to run on the extracted top once it is drawn. Until then the schematic
        carries the full 30 fF on VBP, and the VBP diode runs at 80 uA so that the psr row holds
        with it.
-     - The psr row with 30 fF on VBP. The extracted runs stand on the pending list.
+     - The psr row, now on the extracted top, where the wire loads are the drawn ones (row E1).
    * - C2
      - PRE came from ENB through one RC, so it rose late when EN fell. With the pull-up
        removed, PRE stayed at 0 V through EN-low pulses of 0.1 and 0.2 us at tt, so those

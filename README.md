@@ -47,8 +47,10 @@ high, so each pair makes before it breaks.
 Every row of the specification is judged on the extracted layout. The figures below come from
 `make test` on commit f3eb462 in the work tree (signoff run signoff/modrin.toml, which simulates
 the extracted top for every bench that instantiates `modrin` and the extracted leaves for the loop
-bench). The schematic column comes from the same configuration run on the schematic netlists of the
-same commit, with no wire loads. The worst corner or sample is named. No figure comes from a model,
+bench). The schematic column comes from the same configuration run on the schematic netlists of
+the same circuit (the cells of commit 4725deb), with no wire loads, in a copy of the project made
+before the dc sweep went to 25 mV steps and the skew row to three delays. The worst corner or
+sample is named. No figure comes from a model,
 which is not built yet.
 
 | Row | Limit | Extracted | Where | Schematic | Where |
