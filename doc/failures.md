@@ -238,4 +238,5 @@ default method.
 On the extracted top a locked run takes 3 to 4 minutes and the first dc bench, which swept 56
 points in each state with gmin stepping at every point, 2 to 4 minutes per sample. The dc sweep now
 takes the 15 points of 0.7 to 1.05 V in 25 mV steps, and the skew row runs delays of -100, 0 and
-+100 ps. `make test` still took 49 minutes in the work tree with the crossings running beside it.
++100 ps. `.ci/run` in a fresh clone of befd374 still took 42 minutes on 8 cores, over the
+30-minute aim, and a third of it is the 30 locked samples of charge_mismatch on the extracted top.
