@@ -240,3 +240,13 @@ points in each state with gmin stepping at every point, 2 to 4 minutes per sampl
 takes the 15 points of 0.7 to 1.05 V in 25 mV steps, and the skew row runs delays of -100, 0 and
 +100 ps. `.ci/run` in a fresh clone of befd374 still took 42 minutes on 8 cores, over the
 30-minute aim, and a third of it is the 30 locked samples of charge_mismatch on the extracted top.
+
+### Top cell
+- The locked run of the first extracted top stopped at 90 ns on a time step too small at the
+  default tolerance. The top's configuration takes `reltol=1e-4`, as the main one does.
+- The top script's spacing check rejected the bias's own VDD and IREF pins, which sit exactly
+  0.3 um apart, by a rounding error. It now compares against 0.299 um.
+- A new pin order on the bias pushed the amplifier 24 um left. The top pins now drop in the gap
+  beside the core, and the amplifier's position is searched from the blocks' labels.
+- The top GDS holds its child cells as they were when it was written, so one run used a core from
+  before a change. `make layout` rebuilds every block before the top.
