@@ -5,7 +5,7 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := modrin_bias modrin_core modrin_amp
 
-.PHONY: all bench blocks plots layout crossings pytest signoff test clean
+.PHONY: all bench blocks plots layout crossings datasheet datasheet-check model pytest signoff test clean
 .NOTPARALLEL:
 
 all: bench
@@ -38,6 +38,15 @@ layout-%:
 	@$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s build/layout/$*.gds || { echo "no build/layout/$*.gds"; tail -20 build/layout/$*.log; exit 1; }
 
+# the model bench at one corner: fit, model against transistors, spur records
+model: layout
+	signoff sim signoff/modrin.toml model --corner $(CORNER)
+
+# doc/datasheet.md and its plots from the last recorded signoff run of signoff/modrin.toml
+DATASHEET_RUN ?= signoff run signoff/modrin.toml in make test on commit $(shell git describe --always --dirty)
+datasheet:
+	python3 python/modrin/datasheet.py build/signoff/modrin --run "$(DATASHEET_RUN)" --output doc/datasheet.md
+
 # outside CI: the quick benches at the crossings of the ranges, written to doc/crossings.md
 crossings: layout
 	-signoff run crossings/modrin_crossings.toml
@@ -55,7 +64,11 @@ signoff: layout
 	cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+# the datasheet generator on this run's own records, written under build/
+datasheet-check:
+	python3 python/modrin/datasheet.py build/signoff/modrin --run "this make test" --output build/datasheet/datasheet.md
+
+test: pytest signoff datasheet-check
 
 clean:
 	rm -rf build spec

@@ -18,6 +18,11 @@ Rdn dn_s dn 500
 Xdut vdd 0 iref en up dn out modrin
 Vout out 0 0.85
 
+* SOLVER
+* In HSPICE compatibility mode ngspice solves every dc point from a cold start. There Newton
+* fails on this circuit and gmin stepping is slow or fails too, so source stepping goes first.
+.options noopiter gminsteps=0
+
 .control
 save i(vout) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbn) v(xdut.vbnc) v(xdut.vcn) v(xdut.vcp) v(xdut.rep)
 * S11: the output takes IUP - IDN

@@ -22,7 +22,12 @@ XR2 filt mid 0 sky130_fd_pr__res_high_po w=2 l=85
 XC2 mid 0 sky130_fd_pr__cap_mim_m3_1 w=273.7 l=273.7
 .ic v(filt)=0.85 v(mid)=0.85 v(out)=0.85
 
-.tran 10p 1615n 0 20p
+* SOLVER
+* The default truncation-error factor (trtol 7) let the charge per cycle move by up to 0.15 fC
+* with the step limit. With trtol 1 it holds within 0.01 fC from 25 to 50 ps.
+.options trtol=1
+
+.tran 10p 1615n 0 50p
 
 .control
 save v(up) v(dn) i(vfilter)

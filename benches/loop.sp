@@ -52,6 +52,8 @@ Vhold hold 0 0.85
 
 .control
 save v(vcn_core) v(vcn_amp) i(vprobe)
+set wr_singlescale
+set wr_vecnames
 
 * S00: voltage then current injection
 ac dec 20 1 1g
@@ -67,6 +69,7 @@ let tphase = 180/pi*cph(tloop)
 meas ac f_s00 when tmag=0 fall=1
 meas ac phase_s00 find tphase at=f_s00
 let pm_s00 = 180 + phase_s00
+wrdata loop_s00.txt tmag tphase
 
 * S11: voltage then current injection
 alterparam s11=1
@@ -86,6 +89,7 @@ let tphase = 180/pi*cph(tloop)
 meas ac f_s11 when tmag=0 fall=1
 meas ac phase_s11 find tphase at=f_s11
 let pm_s11 = 180 + phase_s11
+wrdata loop_s11.txt tmag tphase
 
 * FIGURES
 let pm_s00 = ac2.pm_s00

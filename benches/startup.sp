@@ -45,6 +45,14 @@ meas tran inet_final avg i(vout) from=9u to=10u
 let net_out = abs(i(vout) - inet_final) gt 2u
 let net_last = vecmax(time*net_out)
 
+* WAVEFORMS
+* The S10 current is interpolated onto the S11 time points to share one time column.
+set wr_singlescale
+set wr_vecnames
+let iup = interpolate(tran1.i(vout))
+let inet = i(vout)
+wrdata startup.txt iup inet
+
 * FIGURES
 let up_us = (tran1.up_last - tran1.t_enable)*1e6
 let net_us = (net_last - tran1.t_enable)*1e6

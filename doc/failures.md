@@ -241,6 +241,23 @@ takes the 15 points of 0.7 to 1.05 V in 25 mV steps, and the skew row runs delay
 +100 ps. `.ci/run` in a fresh clone of befd374 still took 42 minutes on 8 cores, over the
 30-minute aim, and a third of it is the 30 locked samples of charge_mismatch on the extracted top.
 
+### Charge figures that moved with the step limit
+The transient benches ran with a 20 ps step limit and the default truncation-error factor (trtol
+7). On the extracted top, the locked run at ss_cold gave 2.55, 2.67, 2.65, 2.66 and 2.70 fC with
+limits of 10, 15, 30, 40 and 20 ps, and the linearity figure at tt moved by 0.06 to 0.14 fC between
+20 and 50 ps, so the error of the integration was of the order of 0.1 fC. With trtol 1 the same
+runs give 2.589 and 2.592 fC at 50 and 25 ps at ss_cold, and 1.756 and 1.762 fC of linearity at tt.
+The locked, skew and linearity benches now run trtol 1 with a 50 ps limit, in about half the time
+of the old setting. Their figures moved by up to 0.11 fC (locked at ss_cold, 2.70 to 2.59 fC).
+
+### Every dc point from a cold start
+ngspice in HSPICE compatibility mode (`ngbehavior=hsa`, which the kit's models need) solves each
+point of a dc sweep from a cold start. Newton does not converge there on this circuit, and gmin
+stepping is slow or fails before source stepping finds the point, about 70 s for the two sweeps of
+the dc bench on the extracted top. The dc bench now goes to source stepping at once (`noopiter
+gminsteps=0`) and takes about 25 s with the same figures (mismatch within 1e-5 pp and compliance
+within 1e-4 pp over tt and the 60 samples).
+
 ### Top cell
 - The locked run of the first extracted top stopped at 90 ns on a time step too small at the
   default tolerance. The top's configuration takes `reltol=1e-4`, as the main one does.
@@ -250,3 +267,30 @@ takes the 15 points of 0.7 to 1.05 V in 25 mV steps, and the skew row runs delay
   beside the core, and the amplifier's position is searched from the blocks' labels.
 - The top GDS holds its child cells as they were when it was written, so one run used a core from
   before a change. `make layout` rebuilds every block before the top.
+
+## Model
+
+The figures below come from the model bench at tt on the extracted top (`signoff sim
+signoff/modrin.toml model --corner tt`), with the compiled model rerun by hand on the same
+transistor records while the model changed.
+
+### Driver delay taken as injected charge
+The first model had no delay. The transistor current of a lone pulse starts about 180 ps after its
+input, so the fitted turn-on charges came out near -19 fC for both pairs. In lock these large
+charges sit 19 ps apart, and the model's current had spikes of 500 uA. The spur record then moved
+with the time step (2.0, 7.1 and 3.0 uV of ripple at 5, 20 and 100 ps) and stood 6.8 dB from the
+budget. Each pair now has a delay chain of three lags, fitted to the time at which the transistor
+current reaches half its value. The injected charges are -1.8 and -4.2 fC, the ripple reads 3.78
+to 3.90 uV from 2 to 100 ps of step, and the budget agrees within 1 dB.
+
+### Memory that could not be fitted
+A memory of two lags that changed the DN current only gave a fitted strength of zero, because the
+largest error is in the lead cycles themselves: 1 ns of lone DN conduction delivered 1.1 fC less
+than the model. The replica loop moves VCN while one pair conducts alone, so the memory is now one
+lag driven by the difference of the two conductions and acting on the DN current at once. The
+residual of the fit pulses went from 0.49 to 0.15 fC rms with a time constant of 4.7 ns.
+
+### Matched charge lost to the memory
+With the extra conduction set from the lone pulses alone, the matched cycles of the model carried
+0.16 fC less than the transistors once the memory was in. The edge fit now keeps the matched
+charge, the net of a locked cycle, and shares what the lone pulses leave between the two pairs.
