@@ -323,3 +323,17 @@ def test_script_failure_is_one_line(arguments):
     assert len(result.stderr.splitlines()) == 1
     assert result.stderr.startswith("budget: ")
     assert str(paths[-1]) in result.stderr
+
+
+# DELAYS
+def test_a_common_delay_changes_nothing():
+    base = parameters(iup_c0=100e-6, dw_up=12e-12, dw_dn=3e-12, q_inj_up=2e-15, q_inj_dn=-1e-15)
+    delayed = dict(base, delay_up=180e-12, delay_dn=180e-12)
+    assert budget.budget(delayed)["sum_dbc"] == pytest.approx(budget.budget(base)["sum_dbc"], abs=0.01)
+
+
+def test_a_delay_between_the_pairs_is_a_charge_moved_by_the_width():
+    current, skew = 100e-6, 10e-12
+    result = budget.budget(parameters(iup_c0=current, delay_up=180e-12 + skew, delay_dn=180e-12))
+    moved = 2 * FREF * current * skew * 2 * math.sin(OMEGA * WIDTH / 2)
+    assert rows(result)["injection"]["spur_dbc"] == pytest.approx(dbc_of_current(moved), abs=0.05)

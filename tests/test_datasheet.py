@@ -136,7 +136,7 @@ def test_model_figures(complete):
     assert "| sum of the parts | -150.3 | -150.3 |" in model
     assert "| spur record | -149.9 | -149.9 |" in model
     assert "| tt | 11 | 1024 | 0.31 | -81.7 |" in model
-    assert "| Lock offset (ps) | 10 | 10 |" in model
+    assert "| Phase offset in lock, UP leading (ps) | 10 | 10 |" in model
     assert "### Spur budget (estimate)" in model
     assert "### Fractional-N operation (estimate)" in model
     assert "Every spur figure below is an estimate by the model." in " ".join(model.split())

@@ -15,6 +15,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from modrin import budget  # noqa: E402
+from modrin.charge import is_number  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "modrin.toml"
 TOP_CELL = ROOT / "cells" / "modrin.spice"
@@ -64,6 +68,7 @@ MODEL_LISTS = [
     ("cycles.error_ns", "cycles.q_transistor_fc", "cycles.q_model_fc"),
     ("spur.spectrum.freq_hz", "spur.spectrum.vctrl_v"),
 ]
+LONE_KINDS = ("up_alone", "dn_alone")
 SPUR_SETTINGS = [
     ("Reference frequency", "spur.fref_hz", 1e-6, "MHz"),
     ("VCO gain", "spur.kvco_hz_per_v", 1e-6, "MHz/V"),
@@ -72,7 +77,7 @@ SPUR_SETTINGS = [
     ("R2", "spur.r2_ohm", 1e-3, "kOhm"),
     ("C2", "spur.c2_f", 1e12, "pF"),
     ("Reference cycles in the record", "spur.cycles", 1, ""),
-    ("Lock offset", "spur.lock_offset_s", 1e12, "ps"),
+    ("Phase offset in lock, UP leading", "spur.lock_offset_s", 1e12, "ps"),
 ]
 
 
@@ -87,14 +92,6 @@ def read_text(path):
         return Path(path).read_text(errors="replace")
     except OSError as error:
         raise DatasheetError(path, f"cannot read the file ({error.strerror})") from None
-
-
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def read_toml(path):
@@ -491,7 +488,10 @@ def plot_linearity(run_data, folder):
     for index, name in enumerate(run_data["model"]):
         transistors = run_data["linearity"][name]
         cycles = run_data["model"][name]["cycles"]
-        error_model, q_model = np.array(cycles["error_ns"]), np.array(cycles["q_model_fc"])
+        # the lone UP and DN pulses of the fit run are no phase error of a locked loop
+        paired = np.array([kind not in LONE_KINDS for kind in cycles.get("kind", ["paired"] * len(cycles["error_ns"]))])
+        error_model = np.array(cycles["error_ns"])[paired]
+        q_model = np.array(cycles["q_model_fc"])[paired]
         charge_axis.plot(transistors["error_ns"], transistors["q_fc"], "o", color=colour(index), markersize=3,
                          label=name)
         charge_axis.plot(error_model, q_model, "x", color=colour(index), markersize=4)
@@ -536,7 +536,9 @@ def plot_startup(run_data, folder):
         for axis, (vector, time, values) in zip(axes, vectors):
             axis.plot(time * 1e6, values * 1e6, color=colour(index), linewidth=1, label=name)
             axis.set_ylabel(f"{vector} (uA)", fontsize=8)
-    axes[0].set_title("Start-up testbench, vectors in the order recorded", fontsize=9)
+    axes[0].set_title("Start-up from EN at 0.1 us, OUT held at 0.85 V", fontsize=9)
+    for axis in axes:
+        axis.set_xscale("log")
     axes[0].legend(fontsize=7, ncol=2)
     axes[-1].set_xlabel("time (us)")
     for axis in axes:
@@ -617,7 +619,7 @@ def settings_lines(models):
     return table_lines(("Setting", *models), rows)
 
 
-def budget_lines(models):
+def budget_lines(models, samples=None):
     parts = []
     for fit in models.values():
         parts += [row["part"] for row in fit["budget"]["rows"] if row["part"] not in parts]
@@ -633,6 +635,12 @@ def budget_lines(models):
         rows.append((part, *cells))
     rows.append(("sum of the parts", *(number(fit["budget"]["sum_dbc"], 4) for fit in models.values())))
     rows.append(("spur record", *(number(fit["budget"]["record_dbc"], 4) for fit in models.values())))
+    if samples:
+        worst = [budget.budget(fit["parameters"], samples) for fit in models.values()]
+        rows.append(("mismatch of the worst sample", *(
+            f"{number(result['rows'][3]['spur_dbc'], 4)} ({number(result['rows'][3]['v1_v'] * 1e6, 3)} uV)"
+            for result in worst)))
+        rows.append(("sum with the worst sample", *(number(result["sum_worst_dbc"], 4) for result in worst)))
     return table_lines(("Part", *(f"{name}: dBc (V1)" for name in models)), rows)
 
 
@@ -741,7 +749,7 @@ def document(run_data, label, output, images, layout):
     lines += picture("Start-up from enable at each corner", images["startup"], output)
     lines += paragraph(
         "The start-up testbench raises EN with OUT held at 0.85 V.",
-        "The plot shows the currents that it recorded at each corner against time, one panel for each vector.",
+        "The upper panel is IUP in S10 and the lower one the net current in S11, at each corner.",
     )
     lines += ["", "### Acquisition", ""]
     lines += paragraph(
@@ -785,7 +793,11 @@ def document(run_data, label, output, images, layout):
         "ripple on OUT. The sum of the parts is set against the spur of the model's record.",
     )
     lines += [""]
-    lines += budget_lines(models)
+    samples = [value for where, value, _ in sorted(
+        run_data["values"].get(budget.MISMATCH_ROW, []),
+        key=lambda entry: int(entry[0].rsplit(" ", 1)[-1]) if budget.MISMATCH_WHERE.fullmatch(entry[0]) else 0)
+        if budget.MISMATCH_WHERE.fullmatch(where)]
+    lines += budget_lines(models, samples)
     lines += ["", "### Fractional-N operation (estimate)", ""]
     lines += paragraph(
         "The model also runs a fixed-seed fractional-N record in the same loop.",

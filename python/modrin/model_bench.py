@@ -87,6 +87,12 @@ def compile_model(folder):
         raise BenchError(f"openvaf failed: {result.stderr.strip()[-300:]}")
 
 
+def netlist_kind(netlist):
+    # signoff heads an extracted cell with "extracted by Magic"
+    text = Path(netlist).read_text(errors="replace")[:2000]
+    return "extracted layout" if "extracted by Magic" in text else "schematic"
+
+
 # MEASUREMENTS ON A PULSE RECORD
 def lone_pulse_figures(data, kinds, refs, iup, idn, leak):
     time, current = data["scale"], data["i(vout)"]
@@ -216,7 +222,7 @@ def run(env):
         "process": os.environ.get("SIGNOFF_PROCESS", ""),
         "vdd": vdd,
         "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
-        "netlist": netlist,
+        "netlist": netlist_kind(netlist),
         "parameters": p,
         "dc": {
             "vout": vout.tolist(),

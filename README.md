@@ -11,6 +11,8 @@ OUT and moves VCN, the gate of a small control part in every N source. In locked
 sources dump into REP, so the loop balances IUP against IDN at the voltage of OUT itself, and the
 source nodes sit at the same voltage whichever way they are steered.
 
+Modrin has no logic, so it has no RTL, no OpenROAD flow and no logic fault.
+
 UP and DN are the only switch inputs. Inside the pump each of them drives one short chain that
 makes both gates of its switch pair from the same edge, through two paths of equal depth, so the
 charge does not depend on the timing of complementary inputs. The P pair crosses low and the N pair
@@ -45,20 +47,21 @@ high, so each pair makes before it breaks.
 ## Results
 
 Every row of the specification is judged on the extracted layout. The figures below come from
-`make test` on commit f3eb462 in the work tree (signoff run signoff/modrin.toml, which simulates
+`make test` on commit 662bc99 in the work tree (signoff run signoff/modrin.toml, which simulates
 the extracted top for every bench that instantiates `modrin` and the extracted leaves for the loop
-bench). The schematic column comes from the same configuration run on the schematic netlists of
-the same circuit (the cells of commit 4725deb), with no wire loads, in a copy of the project made
-before the dc sweep went to 25 mV steps and the skew row to three delays. The worst corner or
-sample is named. No figure comes from a model,
-which is not built yet.
+bench). The worst corner or sample is named. The two model rows come from the Verilog-A model
+fitted to the extracted top at each corner. The schematic column comes from an earlier run of the
+same circuit on the schematic netlists (the cells of commit 4725deb), with no wire loads, the old
+20 ps step limit and the default truncation error of the transient benches, so its charge figures
+carry up to about 0.1 fC of integration error (design failures, "Charge figures that moved with the
+step limit"). `doc/datasheet.md` holds the full table of a recorded run with its plots.
 
 | Row | Limit | Extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
-| Net charge per cycle | at most 4 fC | 2.86 fC | ss_hot | 1.89 fC | ff_hot |
-| Net charge per cycle, 30 samples at tt and 1.62 V | at most 4 fC | 3.76 fC | sample 28 | 1.29 fC | sample 6 |
+| Net charge per cycle | at most 4 fC | 2.81 fC | ss_hot | 1.89 fC | ff_hot |
+| Net charge per cycle, 30 samples at tt and 1.62 V | at most 4 fC | 3.71 fC | sample 28 | 1.29 fC | sample 6 |
 | Phase-error-to-charge gain at tt | 95 to 105 uA | 97.9 uA | tt | 100.6 uA | tt |
-| Phase-error-to-charge gain | 90 to 110 uA | 97.6 uA | ff_hot | 102.0 uA | ss_cold |
+| Phase-error-to-charge gain | 90 to 110 uA | 97.6 uA | ss_hot | 102.0 uA | ss_cold |
 | UP/DN mismatch, 30 samples at tt and 1.62 V | at most 5% | 1.26% | sample 21 | 0.76% | sample 27 |
 | Current compliance over 0.7 to 1.05 V | within 5% | 0.14% | ss_hot | 0.13% | ss_hot |
 | Phase margin, lower of S00 and S11 | at least 55 deg | 66.9 deg | ff_hot | 67.8 deg | ff_hot |
@@ -66,11 +69,11 @@ which is not built yet.
 | Start-up from enable | at most 2 us | 1.46 us | ss_hot | 1.40 us | ss_hot |
 | Supply power at tt | at most 1.2 mW | 0.71 mW | tt | 0.70 mW | tt |
 | Mismatch at typical, 30 samples (stretch) | at most 1% | 1.26% | sample 21 | 0.76% | sample 27 |
-| Model against transistors | at most 0.5 pp | not built | | | |
-| Reference spur (stretch, model estimate) | at most -70 dBc | not built | | | |
+| Model against transistors | at most 0.5 pp | 6.8e-5 pp | ss_cold | | |
+| Reference spur (stretch, model estimate) | at most -70 dBc | -96.8 dBc | ss_cold | | |
 | Start-up after an EN-low pulse of 0.1 to 1 us (own row) | at most 2 us | 1.25 us | ss_cold, 1 us | 1.18 us | ss_cold, 0.3 us |
 | Net charge with UP and DN up to 100 ps apart (own row) | at most 4 fC | 3.06 fC | ss_hot, -100 ps, 200 ps edges | 2.21 fC | ff_hot, +100 ps, 200 ps edges |
-| Departure from a straight line, phase error new every cycle (own stretch row) | at most 1 fC | 2.08 fC | ss_cold | 2.03 fC | ss_cold |
+| Departure from a straight line, phase error new every cycle (own stretch row) | at most 1 fC | 2.10 fC | ss_cold | 2.03 fC | ss_cold |
 | Supply current with EN low, beyond IREF (own row) | at most 1 uA | 0.94 uA | ff_hot | 0.94 uA | ff_hot |
 
 Supply rejection misses 30 dB at ss_hot on the extracted top, although the schematic has 3.4 dB of
@@ -87,7 +90,7 @@ KLayout deck, LVS, and one row each), in the same run:
 | modrin_bias | preset release after EN | 0.25 to 0.8 us | 0.69 us at ss_cold |
 | modrin_core | P source current into OUT | 90 to 110 uA | 99.9 to 100.6 uA |
 | modrin_amp | amplifier VDD-to-VCN gain at 1 MHz | at most -33 dB | -35.8 dB at ss_cold |
-| modrin_top | net charge per cycle of the drawn top | at most 4 fC | 2.86 fC at ss_hot |
+| modrin_top | net charge per cycle of the drawn top | at most 4 fC | 2.81 fC at ss_hot |
 
 The crossings of the ranges (ss and -40 C and 85 C at 1.98 V, ff at both temperatures at 1.62 V,
 tt with high and low passives, sf and fs at 85 C and 1.62 V) are in `doc/crossings.md`. Every
@@ -104,13 +107,42 @@ on build/layout/modrin.gds).
 
 The locked plot is generated by `make plots` (`python/modrin/plot_locked.py` on the locked run at
 tt of the extracted top). It shows the net charge of each reference cycle and the filter current
-around one matched pulse. The ripple of about 10 uA on the filter current between pulses is
-ngspice's trapezoidal integration ringing on the extracted netlist: the same deck run with Gear
-integration (outside sign-off) has 0.001 uA rms there and gives 1.86 fC of net charge against
-1.75 fC, with the same gain.
+around one matched pulse. Between pulses the filter current is flat within 0.07 uA rms. With the
+default truncation-error factor of ngspice it rang at about 10 uA there (design failures,
+"Ringing of the trapezoidal method on the extracted top").
 
 What is not met or not built stands in `signoff/pending`. The design faults found in review are in
 `doc/design_review.rst`, and the failures met while building are in `doc/failures.md`.
+
+## Model
+
+`model/modrin.va` is an event-free Verilog-A model of the top cell with the same pins, compiled
+with OpenVAF and loaded into ngspice as an OSDI device. It has no events, timers or delays of the
+simulator, only continuous equations:
+
+- IUP(V) and INET(V) = IUP - IDN are cubics in the output voltage over 0.6 to 1.15 V, held
+  constant beyond, and each source rolls off within 0.05 V of its rail. The leakage with both
+  pairs off is a straight line.
+- UP and DN pass through smooth switching functions and a chain of three lags for each pair, which
+  stands in for the driver delay. A conduction threshold on the delayed state sets the extra
+  conduction time of each pair (its net edge charge), and an injected charge follows the delayed
+  state in and out.
+- The replica loop's memory is one state with its own time constant, driven by the difference of
+  the two conductions and scaling the DN current. It carries the charge that one cycle's phase
+  error leaves in the next cycles.
+
+The model bench (`model` in `signoff/modrin.toml`, `python/modrin/model_bench.py`) runs at each
+corner on the extracted top. It simulates the transistors in a dc sweep of S11, S10 and S00 and in
+one pulse train (matched pulses, a lone UP and a lone DN pulse, 1 ns leads each way and 16 cycles
+of fixed-seed phase error, with OUT held at 0.85 V), fits the model with `python/modrin/fit.py`,
+and reruns the compiled model on the same sweep. `curve_err_pp` is the largest difference of
+(IUP - IDN)/100 uA between model and transistors over 0.7 to 1.05 V. The bench then locks the model
+in the loop filter of the synthesizer (N = 60, Kvco = 80 MHz/V, C1 = 10 pF, R2 = 14 kOhm,
+C2 = 150 pF) for 400 reference cycles and takes the spur from the ripple of the last 256. A second
+record of 1024 cycles applies the phase error of a third-order MASH modulator (fixed seed,
+fraction 0.1234) and gives the in-band noise rise and the largest in-band fractional spur.
+`python/modrin/budget.py` splits the reference spur into mismatch, injection and leakage from the
+fitted parameters. Every spur figure is an estimate by the model.
 
 ## Use
 
@@ -119,14 +151,17 @@ make          # the locked testbench at tt, with its figures
 make test     # the Python tests, the layouts, then signoff on every configuration, then the pending list
 ```
 
-`make bench BENCH=dc CORNER=ss_cold` runs one sign-off testbench at one corner, `make layout` draws
+`make bench BENCH=dc CORNER=ss_cold` runs one sign-off testbench at one corner, `make model
+CORNER=tt` runs the model bench at one corner, `make datasheet` writes `doc/datasheet.md` and its
+plots from the last `signoff run signoff/modrin.toml` in `build/signoff/modrin`, `make layout` draws
 every block and the top into `build/layout/` (GDS and .mag, never committed), `make blocks` runs the
 block testbenches in `benches/blocks/` at tt outside sign-off, `make crossings` runs the quick
 benches at the crossings of the ranges and writes `doc/crossings.md`, and `make plots` remakes the
 two pictures in `doc/`.
 
-The project needs ngspice, Magic, Netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with
-numpy, pytest and matplotlib, and the `signoff` command installed on the machine. `signoff` is the
+The project needs ngspice, OpenVAF, Magic, Netgen, KLayout, the sky130A PDK under `PDK_ROOT`,
+Python 3 with numpy, scipy, pytest and matplotlib, and the `signoff` command installed on the
+machine. `signoff` is the
 project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -150,8 +185,10 @@ and load the kit with `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spic
 | cells/ | one SPICE subcircuit per block, and the top `modrin` |
 | layout/ | one Magic Tcl script per block and one for the top |
 | benches/ | the sign-off testbenches (locked, dc, loop, psr, startup, skew, linearity, disabled) |
+| benches/model/ | the bodies of the model bench's decks, transistors and model |
+| model/ | the Verilog-A model |
 | benches/blocks/ | block testbenches, three of them rows of the block configurations |
-| python/modrin/ | the charge measurements (locked, skew, linearity), the linearity drive, the crossings table and the plots |
+| python/modrin/ | the charge measurements (locked, skew, linearity), the linearity drive, the model bench with its fit, records and spur budget, the datasheet, the crossings table and the plots |
 | tests/ | pytest tests of the measurements and of the netlists, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits (an exact copy) and the pending list |
 | crossings/ | the configuration of the outside-CI crossing runs |

@@ -231,8 +231,8 @@ The locked run of the extracted top at tt showed about 10.9 uA rms on the filter
 pulses, with a period near 80 ps, against 0.45 uA on the schematic. The same deck with
 `method=gear`, run by hand outside sign-off, has 0.001 uA rms there and gives 1.86 fC of net
 charge against 1.75 fC with the trapezoidal method, with the same gain (97.9 uA). The ringing is
-numerical and its mean is 5 nA, so the sign-off figures stand, but the benches still run the
-default method.
+numerical and its mean is 5 nA. With `trtol=1` and the trapezoidal method (next entry) the
+same run has 0.07 uA rms there and 1.69 fC of net charge.
 
 ### Time of a whole sign-off run
 On the extracted top a locked run takes 3 to 4 minutes and the first dc bench, which swept 56
