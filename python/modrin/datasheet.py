@@ -538,7 +538,7 @@ def plot_startup(run_data, folder):
             axis.set_ylabel(f"{vector} (uA)", fontsize=8)
     axes[0].set_title("Start-up from EN at 0.1 us, OUT held at 0.85 V", fontsize=9)
     for axis in axes:
-        axis.set_xscale("log")
+        axis.set_xlim(0, 3)  # settled long before the 10 us the testbench runs
     axes[0].legend(fontsize=7, ncol=2)
     axes[-1].set_xlabel("time (us)")
     for axis in axes:

@@ -54,7 +54,8 @@ fitted to the extracted top at each corner. The schematic column comes from an e
 same circuit on the schematic netlists (the cells of commit 4725deb), with no wire loads, the old
 20 ps step limit and the default truncation error of the transient benches, so its charge figures
 carry up to about 0.1 fC of integration error (design failures, "Charge figures that moved with the
-step limit"). `doc/datasheet.md` holds the full table of a recorded run with its plots.
+step limit"). [The datasheet](doc/datasheet.md) holds the full table of one recorded run with its
+plots, and `make datasheet` regenerates it.
 
 | Row | Limit | Extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
@@ -143,6 +144,20 @@ record of 1024 cycles applies the phase error of a third-order MASH modulator (f
 fraction 0.1234) and gives the in-band noise rise and the largest in-band fractional spur.
 `python/modrin/budget.py` splits the reference spur into mismatch, injection and leakage from the
 fitted parameters. Every spur figure is an estimate by the model.
+
+In the run of 662bc99 the model follows the transistors' mismatch curve within 6.8e-5 pp at every
+corner, because the replica loop holds INET within a few nA over the range and a cubic follows
+that. The reference spur estimate is -96.8 dBc at ss_cold and -109.0 dBc at tt. Almost all of it
+is the edge part of the budget (the pairs' different delays and extra conduction times, which the
+loop cancels with a phase offset of up to 27 ps), and the budget's sum agrees with the record
+within 0.9 dB at every corner. The fractional-N record raises the in-band phase noise by 21.5 to
+28.9 dB over an ideal pump, with a largest in-band spur of -55.0 dBc at ss_cold.
+
+The planted fault `tests/faults/p_switch_width.patch` (P steering switches 1.6 um instead of
+16 um) is caught by the model row alone. It gives 0.548 pp at ss_hot, where the replica loop runs
+out of range above about 0.9 V, and stays under the limit at the other corners, so its margin is
+thin. Bias slips that move a cascode gate were tried for a firmer catch and gave at most 0.15 pp,
+because the bias copies follow the change.
 
 ## Use
 
