@@ -216,12 +216,6 @@ def test_fourier_amplitude_of_a_sine_on_a_ramp():
     assert amplitude == pytest.approx(3e-6, rel=1e-3)
 
 
-def test_spur_of_a_known_ripple():
-    # beta = Kvco*V1/fref, sidebands at beta/2
-    assert records.spur_from_ripple(1e-6) == pytest.approx(20 * math.log10(80e6 * 1e-6 / 80e6))
-    assert records.spur_from_ripple(0.0) == -math.inf
-
-
 # MODEL AGAINST ITS EQUATIONS
 def test_compiled_model_follows_the_fit_equations(tmp_path):
     assert shutil.which("openvaf") and shutil.which("ngspice"), "openvaf and ngspice must be on PATH"

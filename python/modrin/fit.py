@@ -6,7 +6,7 @@ import numpy as np
 from scipy import optimize, signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from modrin.charge import PERIOD  # noqa: E402
+from modrin.charge import PERIOD, cumulative_charge  # noqa: E402
 
 # MODEL CONSTANTS
 # Fixed values of model/modrin.va that the fit does not move.
@@ -158,20 +158,19 @@ def cycle_charges(time, current, references, before=5e-9):
     time = np.asarray(time)
     if np.any(np.diff(time) < 0):
         raise FitError("time runs backwards")
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    current = np.asarray(current)
     starts = np.asarray(references) - before
     ends = starts + PERIOD
     if starts[0] < time[0] or ends[-1] > time[-1]:
         raise FitError(f"the record ends at {time[-1]:.4g} s, before its last cycle")
-    return np.interp(ends, time, cumulative) - np.interp(starts, time, cumulative)
+    return cumulative_charge(time, current, ends) - cumulative_charge(time, current, starts)
 
 
 def turn_on_intercept(time, current, start, reference, level, after=400e-12):
     """Charge delivered by a lone pulse up to reference + after, less level*(after): the turn-on step."""
-    time = np.asarray(time)
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
-    delivered = np.interp(reference + after, time, cumulative) - np.interp(start, time, cumulative)
-    return float(delivered - level * after)
+    time, current = np.asarray(time), np.asarray(current)
+    delivered = cumulative_charge(time, current, np.array([reference + after, start]))
+    return float(delivered[0] - delivered[1] - level * after)
 
 
 def turn_on_time(time, current, reference, level):

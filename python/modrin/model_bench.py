@@ -203,7 +203,7 @@ def run(env):
     start_time = rec_refs[-records.SPUR_WINDOW] - 5e-9
     stop_time = rec_refs[-1] - 5e-9 + records.PERIOD
     frequencies, amplitudes = records.ripple_spectrum(data["scale"], data["v(filt)"], start_time, stop_time)
-    spur = records.spur_from_ripple(amplitudes[0])
+    spur = budget.spur_dbc(amplitudes[0], fref_hz=records.FREF)
     lock_residual = float(np.mean(rec_charges[-records.SPUR_WINDOW:]))
 
     # fractional-N record

@@ -5,16 +5,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from modrin.budget import C1_F as C1, C2_F as C2, KVCO_HZ_PER_V as KVCO, R2_OHM as R2  # noqa: E402
+from modrin.budget import filter_impedance  # noqa: E402
 from modrin.charge import PERIOD  # noqa: E402
 from modrin.phase_drive import EDGE, FALL_DELAY, FIRST_REFERENCE, nanoseconds  # noqa: E402
 
 # SYNTHESIZER OF THE SPECIFICATION
 FREF = 1.0 / PERIOD
 DIVIDER = 60
-KVCO = 80e6  # Hz/V
-C1 = 10e-12
-R2 = 14e3
-C2 = 150e-12
 PUMP_CURRENT = 100e-6
 
 # FIT RUN
@@ -141,17 +139,6 @@ def filter_charges(time, v_filt, v_mid, refs, before=5e-9):
 
 
 # SPECTRA
-def filter_impedance(frequency):
-    s = 2j * math.pi * np.asarray(frequency)
-    return 1.0 / (s * C1 + 1.0 / (R2 + 1.0 / (s * C2)))
-
-
-def spur_from_ripple(v1):
-    if v1 <= 0:
-        return -math.inf
-    return 20.0 * math.log10(KVCO * v1 / (2.0 * FREF))
-
-
 def fourier_amplitude(time, value, frequency, start, stop):
     """Amplitude of one frequency in value(t) over [start, stop], straight trend taken out."""
     time = np.asarray(time)
