@@ -17,7 +17,6 @@ BENCHES = ROOT / "benches" / "model"
 MODEL_SOURCE = ROOT / "model" / "modrin.va"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 EDGE_STEPS = 3
-RUN_LIMIT = 1800  # seconds, a hung simulator must not hold the sign-off run forever
 
 
 class BenchError(Exception):
@@ -52,14 +51,10 @@ def start(folder, deck):
 
 
 def finish(run):
+    # A hung run is ended by signoff's own limit on the bench, so none is set here.
     process, log, deck = run
-    try:
-        status = process.wait(timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise BenchError(f"{deck.name}: ngspice ran past {RUN_LIMIT} s") from None
-    finally:
-        log.close()
+    status = process.wait()
+    log.close()
     text = Path(log.name).read_text(errors="replace")
     if status != 0 or "error" in text.lower().replace("errors=", ""):
         errors = [line for line in text.splitlines() if "error" in line.lower()][:3]
