@@ -145,12 +145,12 @@ fraction 0.1234) and gives the in-band noise rise and the largest in-band fracti
 `python/modrin/budget.py` splits the reference spur into mismatch, injection and leakage from the
 fitted parameters. Every spur figure is an estimate by the model.
 
-In the run of 662bc99 the model follows the transistors' mismatch curve within 6.8e-5 pp at every
-corner, because the replica loop holds INET within a few nA over the range and a cubic follows
-that. The reference spur estimate is -96.8 dBc at ss_cold and -109.0 dBc at tt. Almost all of it
+In the fresh-clone CI run of 00d2fed the model follows the transistors' mismatch curve within
+6.8e-5 pp at every corner, because the replica loop holds INET within a few nA over the range and a
+cubic follows that. The reference spur estimate is -96.8 dBc at ss_cold and -109.5 dBc at tt. Almost all of it
 is the edge part of the budget (the pairs' different delays and extra conduction times, which the
 loop cancels with a phase offset of up to 27 ps), and the budget's sum agrees with the record
-within 0.9 dB at every corner. The fractional-N record raises the in-band phase noise by 21.5 to
+within 0.9 dB at every corner. The fractional-N record raises the in-band phase noise by 21.4 to
 28.9 dB over an ideal pump, with a largest in-band spur of -55.0 dBc at ss_cold.
 
 The planted fault `tests/faults/p_switch_width.patch` (P steering switches 1.6 um instead of

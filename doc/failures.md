@@ -243,8 +243,9 @@ takes the 15 points of 0.7 to 1.05 V in 25 mV steps, and the skew row runs delay
 
 ### Charge figures that moved with the step limit
 The transient benches ran with a 20 ps step limit and the default truncation-error factor (trtol
-7). On the extracted top, the locked run at ss_cold gave 2.55, 2.67, 2.65, 2.66 and 2.70 fC with
-limits of 10, 15, 30, 40 and 20 ps, and the linearity figure at tt moved by 0.06 to 0.14 fC between
+7). In hand runs of the sign-off decks of the extracted top (the run folders of the last `make
+test` before this change, rerun with other step limits), the locked run at ss_cold gave 2.55, 2.67,
+2.65, 2.66 and 2.70 fC with limits of 10, 15, 30, 40 and 20 ps, and the linearity figure at tt moved by 0.06 to 0.14 fC between
 20 and 50 ps, so the error of the integration was of the order of 0.1 fC. With trtol 1 the same
 runs give 2.589 and 2.592 fC at 50 and 25 ps at ss_cold, and 1.756 and 1.762 fC of linearity at tt.
 The locked, skew and linearity benches now run trtol 1 with a 50 ps limit, in about half the time
@@ -255,8 +256,9 @@ ngspice in HSPICE compatibility mode (`ngbehavior=hsa`, which the kit's models n
 point of a dc sweep from a cold start. Newton does not converge there on this circuit, and gmin
 stepping is slow or fails before source stepping finds the point, about 70 s for the two sweeps of
 the dc bench on the extracted top. The dc bench now goes to source stepping at once (`noopiter
-gminsteps=0`) and takes about 25 s with the same figures (mismatch within 1e-5 pp and compliance
-within 1e-4 pp over tt and the 60 samples).
+gminsteps=0`) and takes about 25 s with the same figures. In hand runs of the dc deck at the four
+corners and in `signoff sim signoff/modrin.toml dc --corner tt` with its 60 samples, mismatch moved
+by less than 1e-5 pp and compliance by less than 1e-4 pp.
 
 ### Top cell
 - The locked run of the first extracted top stopped at 90 ns on a time step too small at the
