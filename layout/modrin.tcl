@@ -13,7 +13,7 @@ file delete -force modrin.mag modrin.gds
 drc off
 snap internal
 
-set ports {VDD VSS IREF EN UP DN OUT}
+set ports {VDD EN VSS IREF UP DN OUT}
 set rename(modrin_amp) {INP REP INM OUT}   ;# the amplifier's inputs as nets of the top
 set clear 1.0                      ;# channel to bias, drops to blocks
 

@@ -5,15 +5,22 @@ set size(XMEN)  {w 0.5 l 0.15 nf 1}
 set size(XMRC)  {w 4 l 0.5 nf 1}
 set size(XMRS)  {w 9.6 l 3 nf 4}
 set size(XMRT)  {w 1 l 0.15 nf 1}
-set size(XMRU)  {w 1 l 0.15 nf 1}
 set size(XMSU)  {w 1 l 0.5 nf 1}
-set size(XMBC)  {w 0.5 l 3.5 nf 1}
-set size(XMP1S) {w 24 l 3 nf 1}
-set size(XMP1C) {w 8 l 1 nf 1}
-set size(XMDS)  {w 384 l 3 nf 16}
-set size(XMDC)  {w 128 l 1 nf 8}
-set size(XMN2C) {w 32 l 0.5 nf 8}
-set size(XMN2S) {w 76.8 l 3 nf 32}
+set size(XMBC)  {w 16 l 0.5 nf 4}
+set size(XRBC)  {w 0.69 l 15.5}
+set size(XMP1S) {w 192 l 3 nf 8}
+set size(XMP1C) {w 64 l 1 nf 4}
+set size(XMP6S) {w 192 l 3 nf 8}
+set size(XMP6C) {w 64 l 1 nf 4}
+set size(XRBF)  {w 0.35 l 210}
+set size(XMBF)  {w 48 l 10 nf 2}
+set size(XMBB)  {w 2 l 0.35 nf 1}
+set size(XMVC)  {w 16 l 0.5 nf 4}
+set size(XMVS)  {w 38.4 l 3 nf 16}
+set size(XMDS)  {w 768 l 3 nf 32}
+set size(XMDC)  {w 256 l 1 nf 16}
+set size(XMN2C) {w 64 l 0.5 nf 16}
+set size(XMN2S) {w 153.6 l 3 nf 64}
 set size(XMBP)  {w 2.8 l 1 nf 2}
 set size(XMN3C) {w 8 l 0.5 nf 2}
 set size(XMN3S) {w 19.2 l 3 nf 8}
@@ -25,6 +32,7 @@ set size(XMP5C) {w 16 l 1 nf 1}
 set size(XMKP)  {w 1 l 0.15 nf 1}
 set size(XMKC)  {w 1 l 0.15 nf 1}
 set size(XMKN)  {w 1 l 0.15 nf 1}
+set size(XMKR)  {w 1 l 0.15 nf 1}
 set size(XMKB)  {w 1 l 0.15 nf 1}
 set size(XMKI)  {w 1 l 0.15 nf 1}
 set size(XMPT)  {w 2 l 0.15 nf 1}
@@ -47,9 +55,9 @@ file delete modrin_bias.mag
 load modrin_bias
 set pdk sky130::sky130_fd_pr__
 set pitch 0.8      ;# bus and trunk pitch
-# Trunks run in families, P side at the left and the high-impedance nets IREF, VBN and nr
+# Trunks run in families, P side at the left and the high-impedance nets IREF, vbnr and nr
 # next to the rows. The VDD and VSS trunks and VSS shields keep the families apart.
-set spine {VBP VBPC pdd p1 p4 p5 PREB VDD EN ENB PRE rc ncp VSS VCP IBA n3 n2 VBNC shield nr shield VBN IREF}
+set spine {VBP VBPC pdd p1 p4 p5 p6 PREB VDD EN ENB PRE rc ncp VSS VCP IBA n3 n2 nbc vbncd nv VBN VBNC shield nr shield vbnr IREF}
 set ports {VDD VSS IREF EN VBP VBPC VBN VBNC VCP IBA PRE PREB}
 
 # DRAWING HELPERS
@@ -320,8 +328,8 @@ set rows_x [expr {$x + 3.0}]
 # PMOS MIRROR ARRAY
 # Sources and cascodes share one column order.
 # Three tap strips and the ring keep every source finger within 15 um of an N tap (LU.3).
-set names {A {XMDS pdd} B {XMP4S p4} C {XMP1S p1 1} E {XMP5S p5}}
-set pattern DAATBAACTEAABTAAD
+set names {A {XMDS pdd} B {XMP4S p4} C {XMP1S p1} E {XMP5S p5} F {XMP6S p6}}
+set pattern DAATFABTACATFCATAATAEATACFTACATBAFTAAD
 set order [string map {D "" T ""} $pattern]
 set units [array_units $pattern $names pfet_01v8_lvt [fw XMDS] [len XMDS] $unit_nf(P) VBP VDD VDD]
 set ytop 0.0
@@ -331,18 +339,18 @@ ring n [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$pmos_right + 0.8}] $pmos
 ring_tie [expr {$rows_x - 1.2}] $last_bus(VDD)
 set y [expr {$y - 1.6}]
 set cascode_top $y
-set names {A {XMDC VBP} B {XMP4C VCP} C {XMP1C VBNC} E {XMP5C IBA}}
+set names {A {XMDC VBP} B {XMP4C VCP} C {XMP1C vbncd} E {XMP5C IBA} F {XMP6C VBN}}
 set cascodes {}
 set count 0
 foreach letter [split $order ""] {
     incr count
     lassign [dict get $names $letter] name drain
-    set source [dict get {A pdd B p4 C p1 E p5} $letter]
-    set w [expr {$letter eq "C" ? [fw XMP1C] : [fw XMDC]}]
+    set source [dict get {A pdd B p4 C p1 E p5 F p6} $letter]
+    set w [dict get [list A [fw XMDC] B [fw XMDC] C [fw XMP1C] E [fw XMDC] F [fw XMP6C]] $letter]
     lappend cascodes [list ${name}_$count pfet_01v8_lvt $w [len XMDC] 1 VBPC [list $source $drain]]
 }
 # P side drains first, the N side ones after them
-lassign [row [expr {$y - 0.8}] $rows_x $cascodes {} {pdd VBP p4 p1 p5 IBA VCP VBNC}] right y
+lassign [row [expr {$y - 0.8}] $rows_x $cascodes {} {pdd VBP p4 p1 p5 p6 IBA VCP vbncd VBN}] right y
 ring n [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$right + 0.8}] $cascode_top
 set y [expr {$y - 2.0}]
 
@@ -351,13 +359,13 @@ set units [list \
     [single XMBP pfet_01v8_lvt VBPC VDD VBPC] \
     [single XMKP pfet_01v8 EN VDD VBP] \
     [single XMKC pfet_01v8 EN VDD VBPC] \
+    [single XMBB pfet_01v8_lvt PREB VBNC vbncd] \
     [single XMEP pfet_01v8 EN VDD ENB] \
-    [single XMRU pfet_01v8 ENB IREF VBN] \
     [single XMPT pfet_01v8 EN VDD rc] \
     [single XMI1P pfet_01v8 rc VDD PREB] \
     [single XMI2P pfet_01v8 PREB VDD PRE]]
 set misc_top [expr {$y - 0.8}]
-lassign [row $misc_top $rows_x $units {} {VDD VBP VBPC ENB IREF VBN rc PREB PRE}] right y
+lassign [row $misc_top $rows_x $units {} {VDD VBP VBPC VBNC vbncd ENB rc PREB PRE}] right y
 ring n [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$right + 0.8}] [expr {$misc_top + 0.8}]
 ring_tie [expr {$rows_x - 1.2}] $last_bus(VDD)
 set pmos_right [expr {max($pmos_right, $right)}]
@@ -367,37 +375,50 @@ set nwell_bottom [expr {$y - 1.2}]
 # NMOS MIRROR ARRAY
 # Two equal rows, each symmetric about its centre
 set names {A {XMN2S n2} B {XMN3S n3} C {XMRS nr}}
-set units [array_units DAABAACAABAAD $names nfet_01v8 [fw XMN2S] [len XMN2S] $unit_nf(N) VBN VSS VSS]
+set units [array_units DAAAABAAAACAAAABAAAAD $names nfet_01v8 [fw XMN2S] [len XMN2S] $unit_nf(N) vbnr VSS VSS]
 set nmos_top [expr {$nwell_bottom - 3.0}]
 lassign [row [expr {$nmos_top - 0.8}] $rows_x $units {} {VSS n3 n2 nr}] nmos_right y
-set units [array_units DAABAACAABAAD $names nfet_01v8 [fw XMN2S] [len XMN2S] $unit_nf(N) VBN VSS VSS _b]
+set units [array_units DAAAABAAAACAAAABAAAAD $names nfet_01v8 [fw XMN2S] [len XMN2S] $unit_nf(N) vbnr VSS VSS _b]
 lassign [row [expr {$y - 0.4}] $rows_x $units {} {VSS n3 n2 nr}] right y
 set nmos_right [expr {max($nmos_right, $right)}]
 set units [list \
     [single XMRC nfet_01v8 VBNC nr IREF] \
-    [single XMN2C nfet_01v8 VBNC n2 VBP] \
-    [single XMN3C nfet_01v8 VBNC n3 VBPC]]
-lassign [row [expr {$y - 0.4}] $rows_x $units {} {IREF nr n2 VBP VBPC n3}] right y
+    [single XMN2C nfet_01v8 vbncd n2 VBP] \
+    [single XMN3C nfet_01v8 vbncd n3 VBPC] \
+    [single XMVC nfet_01v8 VBNC nv VBN]]
+lassign [row [expr {$y - 0.4}] $rows_x $units {} {IREF nr n2 VBP VBPC n3 nv VBN}] right y
 set cascode_vbp $last_bus(VBP)
 set nmos_right [expr {max($nmos_right, $right)}]
 ring p [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$nmos_right + 0.8}] $nmos_top
+ring_tie [expr {$rows_x - 1.2}] $last_bus(VSS)
+# VBNC FILTER CAPACITOR
+set cap_top [expr {$y - 2.0}]
+lassign [row [expr {$cap_top - 0.8}] $rows_x [list [single XMBF nfet_01v8 VBNC VSS VSS]] {} {VSS}] right y
+ring p [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$right + 0.8}] $cap_top
+ring_tie [expr {$rows_x - 1.2}] $last_bus(VSS)
+# VBN DIODE SOURCE
+# At the fixed part's finger, in a ring of its own
+set vbn_top [expr {$y - 2.0}]
+lassign [row [expr {$vbn_top - 0.8}] $rows_x [list [single XMVS nfet_01v8 VBN VSS nv]] {} {VSS nv}] right y
+ring p [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$right + 0.8}] $vbn_top
 ring_tie [expr {$rows_x - 1.2}] $last_bus(VSS)
 
 # NMOS DEVICES
 set units [list \
     [single XMEN nfet_01v8 EN VSS ENB] \
-    [single XMRT nfet_01v8 EN IREF VBN] \
-    [single XMSU nfet_01v8_lvt IREF VBNC IREF] \
-    [single XMBC nfet_01v8 VBNC VSS VBNC] \
+    [single XMRT nfet_01v8 EN IREF vbnr] \
+    [single XMSU nfet_01v8_lvt IREF vbncd IREF] \
+    [single XMBC nfet_01v8 vbncd nbc vbncd] \
     [single XMCP nfet_01v8 VCP ncp VCP] \
     [single XMKN nfet_01v8 ENB VSS VBN] \
+    [single XMKR nfet_01v8 ENB VSS vbnr] \
     [single XMKB nfet_01v8 ENB VSS VBNC] \
     [single XMKI nfet_01v8 ENB VSS IBA] \
     [single XMI1N nfet_01v8 rc VSS PREB] \
     [single XMI2N nfet_01v8 PREB VSS PRE]]
 set misc_top [expr {$y - 2.0}]
-set gates {EN IREF VBNC VCP ENB rc PREB}
-set strips {VSS IREF VBN ENB VBNC ncp VCP IBA PRE PREB}
+set gates {EN IREF vbncd VCP ENB rc PREB}
+set strips {VSS IREF vbnr VBN ENB VBNC vbncd nbc ncp VCP IBA PRE PREB}
 lassign [row [expr {$misc_top - 0.8}] $rows_x $units $gates $strips] right y
 ring p [expr {$rows_x - 1.2}] [expr {$y - 0.4}] [expr {$right + 0.8}] $misc_top
 ring_tie [expr {$rows_x - 1.2}] $last_bus(VSS)
@@ -431,6 +452,10 @@ resistor XRPT res_high_po_0p35 [dict get $size(XRPT) w] [dict get $size(XRPT) l]
 set y [expr {$y - 4.0}]
 resistor XRCP res_high_po_5p73 [dict get $size(XRCP) w] [dict get $size(XRCP) l] $rows_x [expr {$y - 4.5}] ncp VSS
 set y [expr {$y - 9.0}]
+resistor XRBC res_high_po_0p69 [dict get $size(XRBC) w] [dict get $size(XRBC) l] $rows_x [expr {$y - 1.0}] nbc VSS
+set y [expr {$y - 4.0}]
+resistor XRBF res_high_po_0p35 [dict get $size(XRBF) w] [dict get $size(XRBF) l] $rows_x [expr {$y - 1.0}] vbncd VBNC
+set y [expr {$y - 4.0}]
 
 # PRESET CAPACITORS
 # Top plates (rc) leave upward on metal4, bottom plates (VSS) downward on metal3.
@@ -485,9 +510,9 @@ set sheet_top [expr {[tcl::mathfunc::max {*}$taps(VBP)] + 0.3}]
 set sheet_right [expr {$trunk_x(VDD) - 0.3}]
 rect m1 0 $bottom $sheet_right $sheet_top
 
-# Above the tops of the IREF and VBN trunks only P side and still nets cross to the n-well,
-# and the sheet reaches the well there.
-rect m1 $sheet_right [expr {[tcl::mathfunc::max {*}$taps(IREF)] + 1.2}] [expr {$rows_x - 2.0}] $sheet_top
+# Above the tops of the reference's trunks only P side, still and strong nets cross to the
+# n-well, and the sheet reaches the well there.
+rect m1 $sheet_right [expr {[tcl::mathfunc::max {*}$taps(IREF) {*}$taps(vbnr) {*}$taps(nr)] + 1.2}] [expr {$rows_x - 2.0}] $sheet_top
 
 # A metal1 strip from the sheet runs under the VBP bus of the N cascode row, which
 # otherwise faces the substrate on its way over the N side.
