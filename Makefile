@@ -5,7 +5,7 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := modrin_bias modrin_core modrin_amp
 
-.PHONY: all bench blocks plots layout crossings datasheet datasheet-check model pytest signoff test clean
+.PHONY: all bench blocks plots layout lef crossings datasheet datasheet-check model pytest signoff test clean
 .NOTPARALLEL:
 
 all: bench
@@ -38,6 +38,14 @@ layout-%:
 	@$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s build/layout/$*.gds || { echo "no build/layout/$*.gds"; tail -20 build/layout/$*.log; exit 1; }
 
+# LEF abstract of the drawn top, for the level above
+lef: layout
+	@mkdir -p build/lef
+	@echo "== layout/modrin_lef.tcl"
+	@rm -f build/lef/modrin.lef
+	@$(MAGIC) layout/modrin_lef.tcl > build/lef/modrin.log 2>&1 </dev/null || { tail -20 build/lef/modrin.log; exit 1; }
+	@grep -q "^END LIBRARY" build/lef/modrin.lef 2>/dev/null || { echo "no complete build/lef/modrin.lef"; tail -20 build/lef/modrin.log; exit 1; }
+
 # the model bench at one corner: fit, model against transistors, spur records
 model: layout
 	signoff sim signoff/modrin.toml model --corner $(CORNER)
@@ -55,7 +63,7 @@ crossings: layout
 pytest:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout lef
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
