@@ -5,7 +5,7 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := modrin_bias modrin_core modrin_amp
 
-.PHONY: all bench blocks plots layout lef crossings datasheet datasheet-check model pytest signoff test clean
+.PHONY: all bench blocks plots layout lef antenna crossings datasheet datasheet-check model pytest signoff test clean
 .NOTPARALLEL:
 
 all: bench
@@ -46,6 +46,10 @@ lef: layout
 	@$(MAGIC) layout/modrin_lef.tcl > build/lef/modrin.log 2>&1 </dev/null || { tail -20 build/lef/modrin.log; exit 1; }
 	@grep -q "^END LIBRARY" build/lef/modrin.lef 2>/dev/null || { echo "no complete build/lef/modrin.lef"; tail -20 build/lef/modrin.log; exit 1; }
 
+# Magic's antenna check of the drawn top, which signoff does not make
+antenna: layout
+	python3 python/modrin/antenna.py modrin --layout build/layout --out build/antenna
+
 # the model bench at one corner: fit, model against transistors, spur records
 model: layout
 	signoff sim signoff/modrin.toml model --corner $(CORNER)
@@ -76,7 +80,7 @@ signoff: layout lef
 datasheet-check:
 	python3 python/modrin/datasheet.py build/signoff/modrin --run "this make test" --output build/datasheet/datasheet.md
 
-test: pytest signoff datasheet-check
+test: pytest antenna signoff datasheet-check
 
 clean:
 	rm -rf build spec

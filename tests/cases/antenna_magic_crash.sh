@@ -1,0 +1,3 @@
+echo "Reading extract file."
+echo "Building flattened netlist."
+kill -SEGV $$
