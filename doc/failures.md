@@ -224,6 +224,73 @@ dominating. These attempts were made:
   rest is spread over VBPC, VBP and the devices' own cells, so the remaining fix is in the circuit
   (a reference node that does not hang on a 10 uA diode).
 
+## Supply rejection on the drawn circuit
+
+The figures in this section come from `signoff sim signoff/modrin.toml psr --corner C` on the
+extracted top of each variant, made by `make layout` in the work tree, with OUT held at 0.85 V.
+The breakdowns hold one node at a time to its rail through an ideal 10 nF added to a copy of the
+run's extracted netlist, which is a diagnosis outside CI and never part of the circuit. The ripple
+figures are in S10 at 1 MHz, per volt of VDD.
+
+### Where the supply reached the pump current
+On the drawn top of 2d0661e, psr was 29.42 dB at ss_hot (IUP 2.09 uA/V, IDN 1.28 uA/V), 30.27 dB
+at ff_hot, 30.69 dB at tt and 31.10 dB at ss_cold.
+
+| Held at ss_hot | IUP (uA/V) | IDN (uA/V) | VBP - VDD (mV/V) | VBN (mV/V) | VBNC (mV/V) |
+|---|---|---|---|---|---|
+| nothing | 2.09 | 1.28 | 0.88 | 0.65 | 53 |
+| VBP to VDD | 1.28 | 0.68 | 0 | | |
+| VBN to VSS | 1.65 | 1.05 | 0.46 | 0 | 53 |
+| VBNC to VSS | 1.85 | 1.10 | 0.64 | 0.41 | 0 |
+| VBN and VBNC | 1.47 | 0.82 | 0.23 | 0 | 0 |
+| VBPC to VDD | 2.09 | 1.26 | | | |
+| VBP, VBPC, VBN, VBNC | 1.16 | 0.54 | 0 | 0 | 0 |
+
+- VBNC moved 48 mV/V on the schematic as well, so its cause was in the circuit. Its 5 uA P copy
+  had 0.11 V across the cascode at ss_hot and 1.62 V, and its current followed VDD by 13% per volt.
+  Removing that cascode made it worse (64 mV/V).
+- VBP's ripple came mostly from its feed leg. The feed's source sat on VBN and its cascode on
+  VBNC, so their ripple reached VBP at the feed's gm. With both held, VBP kept 0.23 mV/V of its own.
+- VBN's own ripple was half VBNC's coupling through the N sources' gate-drain capacitance (their
+  drains follow VBNC) and half wiring from VDD-referenced nets.
+- With all four bias nodes held, 1.16 uA/V remains at ss_hot (0.94 uA/V at ff_hot). This is the
+  output stack itself. OUT is held, so the whole supply swing lands between the n-well and the
+  P source node SP, and about 185 fF of junction, cascode overlap and wiring (an estimate from
+  the current) carry it into OUT. It was not cut, and it alone limits the psr row to about 34.7 dB
+  at ss_hot.
+
+### Attempts on the bias
+Each row gives psr at ff_hot, ss_cold, ss_hot and tt, in dB.
+
+| Variant | ff_hot | ss_cold | ss_hot | tt | Outcome |
+|---|---|---|---|---|---|
+| 2d0661e as drawn | 30.27 | 31.10 | 29.42 | 30.69 | |
+| VBNC from a cascode copy over 60 kOhm, VBP and VBPC feeds on a local 10 uA reference, core VBN from a 40 uA diode | 30.48 | 31.36 | 30.71 | 30.97 | VBNC 20 mV/V, but VBN rose to 1.22 mV/V |
+| VBNC generator alone, VBN kept on the reference | 29.83 | 30.99 | 30.03 | 30.49 | the long VBN line loads the reference again |
+| first variant with the VBP diode at 160 uA and a 4x denser P cascode in the VBN feed | 29.45 | 30.87 | 29.33 | 29.97 | the dense cascode pushed its source copy into triode, VBN 1.8 mV/V |
+| VBNC generator at 40 uA | 29.66 | 30.74 | 29.21 | 30.02 | VBNC still 16.5 mV/V, so its feed and not its wiring |
+| VBNC filtered by 234 kOhm and 8 pF with a PRE bypass, VBN feed cascode back at the pump's density | 30.22 | 31.32 | 30.79 | 30.90 | VBNC 4.2 mV/V, the 10 uA reference now the largest entry (0.33 mV/V) |
+| VBP feed cascode at L = 1 | 29.19 | 30.14 | 29.76 | 29.78 | its larger overlap capacitance from VBP into VBNC |
+| no P switch on IREF, the VDD sheet kept off the reference's trunks, the IREF pin's drop beside VSS | 31.09 | 32.16 | 31.60 | 31.77 | the wiring's injection into IREF, the reference and its cascode node fell from about 21 to about 10 nA per volt |
+| VBN diode at 80 uA | 30.94 | 32.02 | 31.47 | 31.62 | no gain |
+| as built (below) | 30.76 | 31.72 | 30.80 | 31.50 | start-up back within 2 us |
+
+The variant with the filter and the cleaned reference wiring started too slowly: 2.48 us at
+ss_cold and 2.35 us at ss_hot (`signoff sim signoff/modrin.toml startup`). The start-up diode
+from IREF charged the 8 pF filter capacitor with 10 uA, and the VBP feed waited on it. The start-up
+diode and the VBP and VBPC feed cascodes now take the generator's own node, the filter capacitor
+is 4 pF, and start-up is 0.81 us at ss_cold and ss_hot, 1.08 us at tt and 1.69 us at ff_hot.
+
+In the circuit as built, the reference node moves 0.18 mV/V at ss_hot against 0.33 mV/V before
+the wiring change. Each fF from a VDD-referenced net into IREF or the reference node still moves
+every P current by about 0.1 uA/V, because the reference is a 10 uA diode and its relative error
+is the injected current over 10 uA whatever the diode's size. The psr crossings run outside CI
+(`signoff sim crossings/modrin_crossings.toml psr --corner C` on the same layout) gave 30.77 dB
+worst, at fs, 85 C and 1.62 V. The 33 dB aim is not reached. What remains is the output stack's
+own 1.16 uA/V and about 0.2 mV/V on VBP from the reference, and taking the next 2 dB needs either
+a larger reference current than the pin's 10 uA or an output stack with less capacitance from
+the n-well into SP.
+
 ## Simulation
 
 ### Ringing of the trapezoidal method on the extracted top
