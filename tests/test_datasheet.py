@@ -268,6 +268,10 @@ BROKEN = {
         "model/tt/model_fit.json", edit_fit("tt", lambda fit: fit["dc"]["iup_model"].pop()),
         "key dc.iup_model has 7 values, dc.vout has 8",
     ),
+    "model_check_short": (
+        "model/ss_hot/model_fit.json", edit_fit("ss_hot", lambda fit: fit["check"]["inet_model"].pop()),
+        "key check.inet_model has 6 values, check.vout has 7",
+    ),
     "model_text_number": (
         "model/tt/model_fit.json", edit_fit("tt", lambda fit: fit["spur"].update(spur_dbc="-150")),
         "key spur.spur_dbc is not a number",
@@ -294,8 +298,8 @@ BROKEN = {
     ),
 }
 MISSING_KEYS = [
-    "curve_err_pp", "netlist", "dc.inet_model", "cycles.q_model_fc", "spur.spectrum.freq_hz", "spur.lock_offset_s",
-    "fractional.largest_spur_dbc", "budget.rows", "budget.record_dbc",
+    "curve_err_pp", "netlist", "dc.inet_model", "check.inet_transistor", "cycles.q_model_fc", "spur.spectrum.freq_hz",
+    "spur.lock_offset_s", "fractional.largest_spur_dbc", "budget.rows", "budget.record_dbc",
 ]
 
 

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from modrin import fit, records  # noqa: E402
+from modrin import fit, model_bench, records  # noqa: E402
 
 VDD = 1.62
 VOUT = np.arange(0.7, 1.05 + 1e-9, 0.025)
@@ -77,6 +77,76 @@ def test_points_outside_the_range_do_not_count():
     vout = np.arange(0.6, 1.15 + 1e-9, 0.025)
     i_s11 = np.where(vout < 0.69, 5e-6, 0.0)
     assert fit.curve_error_pp(vout, i_s11, np.zeros_like(vout)) == 0.0
+
+
+# OFF THE FIT POINTS
+FINE = np.arange(0.7, 1.05 + 1e-9, 0.0125)
+MIDPOINTS = np.arange(0.7125, 1.0375 + 1e-9, 0.025)
+
+
+def test_sweep_splits_into_fit_and_check_points():
+    fit_index, check_index = fit.split_sweep(FINE, MIDPOINTS)
+    assert FINE[fit_index] == pytest.approx(MIDPOINTS)
+    assert FINE[check_index] == pytest.approx(VOUT)
+
+
+def test_off_fit_error_of_a_known_step():
+    model = np.where(np.isclose(FINE, 0.9), -0.42e-6, 0.0)
+    result = fit.off_fit_error(FINE, MIDPOINTS, np.zeros_like(FINE), model)
+    assert result["error_pp"] == pytest.approx(0.42)
+    assert result["worst_vout"] == pytest.approx(0.9)
+    assert FINE[result["check_index"]] == pytest.approx(VOUT)
+
+
+@pytest.mark.parametrize("first, second", [(0.2e-6, -0.3e-6), (-0.3e-6, 0.2e-6), (0.3e-6, 0.2e-6), (0.2e-6, 0.3e-6)])
+def test_off_fit_error_picks_the_larger_difference_in_either_order(first, second):
+    model = np.zeros_like(FINE)
+    model[np.isclose(FINE, 0.75)] = first
+    model[np.isclose(FINE, 1.05)] = second
+    result = fit.off_fit_error(FINE, MIDPOINTS, np.zeros_like(FINE), model)
+    assert result["error_pp"] == pytest.approx(0.3)
+    assert result["worst_vout"] == pytest.approx(0.75 if abs(first) > abs(second) else 1.05)
+
+
+def test_fit_points_do_not_count_off_the_fit():
+    model = np.where(np.isclose(FINE, 0.8875), 5e-6, 0.0)
+    assert fit.off_fit_error(FINE, MIDPOINTS, np.zeros_like(FINE), model)["error_pp"] == 0.0
+
+
+def test_a_wiggle_between_the_fit_points_is_caught():
+    i_s11, _, _ = sweeps(KNOWN, FINE)
+    _, i_s10, i_s00 = sweeps(KNOWN, MIDPOINTS)
+    wiggle = i_s11 + 0.8e-6 * np.cos(np.pi * (FINE - 0.7) / 0.0125)
+    fit_index, _ = fit.split_sweep(FINE, MIDPOINTS)
+    p = fit.fit_static(MIDPOINTS, wiggle[fit_index], i_s10, i_s00, VDD)
+    model = fit.static_current(p, FINE, VDD, 1, 1)
+    assert fit.curve_error_pp(MIDPOINTS, wiggle[fit_index], model[fit_index]) < 0.01
+    result = fit.off_fit_error(FINE, MIDPOINTS, wiggle, model)
+    assert result["error_pp"] == pytest.approx(1.6, rel=0.01)
+
+
+def test_a_sweep_without_a_fit_point_fails():
+    with pytest.raises(fit.FitError, match="lacks the fit points at 0.8875"):
+        fit.split_sweep(FINE[~np.isclose(FINE, 0.8875)], MIDPOINTS)
+
+
+@pytest.mark.parametrize("keep, message", [
+    (FINE > 0.71, "span 0.725 to 1.05 V"),
+    (FINE < 1.04, "span 0.7 to 1.025 V"),
+    (np.isin(np.round(FINE, 4), np.round(MIDPOINTS, 4)) | np.isclose(FINE, 0.7), "fewer than two"),
+])
+def test_check_points_that_miss_the_range_fail(keep, message):
+    vout = FINE[keep]
+    with pytest.raises(fit.FitError, match=message):
+        fit.off_fit_error(vout, MIDPOINTS, np.zeros_like(vout), np.zeros_like(vout))
+
+
+def test_garbled_off_fit_input_fails():
+    zeros = np.zeros_like(FINE)
+    with pytest.raises(fit.FitError, match="differ in length"):
+        fit.off_fit_error(FINE, MIDPOINTS, zeros, zeros[:-1])
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.off_fit_error(FINE, MIDPOINTS, zeros, np.where(np.isclose(FINE, 0.9), np.nan, 0.0))
 
 
 def test_too_few_points_fail():
@@ -186,6 +256,31 @@ def test_wrdata_columns_are_read(tmp_path):
     data = fit.read_columns(path, ["i(vout)"])
     assert data["scale"] == pytest.approx(VOUT)
     assert data["i(vout)"] == pytest.approx(1e-4)
+
+
+def write_sweeps(folder, s11=FINE, s10=MIDPOINTS, s00=MIDPOINTS):
+    for state, vout in (("s11", s11), ("s10", s10), ("s00", s00)):
+        write_wrdata(folder / f"dc_{state}.txt", ["v-sweep", "i(vout)"], [vout, np.full_like(vout, 1e-7)])
+
+
+def test_bench_reads_its_three_sweeps(tmp_path):
+    write_sweeps(tmp_path)
+    sweeps = model_bench.read_sweeps(tmp_path, "dc")
+    assert sweeps["s11"]["scale"] == pytest.approx(FINE)
+    assert sweeps["s00"]["scale"] == pytest.approx(MIDPOINTS)
+
+
+def test_bench_refuses_sweeps_on_other_points(tmp_path):
+    write_sweeps(tmp_path, s00=MIDPOINTS[:-1])
+    with pytest.raises(model_bench.BenchError, match="dc_s00.txt: sweep points differ"):
+        model_bench.read_sweeps(tmp_path, "dc")
+
+
+def test_bench_fails_on_a_missing_sweep(tmp_path):
+    write_sweeps(tmp_path)
+    (tmp_path / "dc_s11.txt").unlink()
+    with pytest.raises(fit.FitError, match="dc_s11.txt: cannot read"):
+        model_bench.read_sweeps(tmp_path, "dc")
 
 
 def test_bench_outside_signoff_fails_with_a_message():

@@ -23,14 +23,14 @@ pre_osdi modrin.osdi
 save i(vout)
 set wr_singlescale
 set wr_vecnames
-dc vout 0.7 1.05 0.025
+dc vout 0.7 1.05 0.0125
 wrdata model_dc_s11.txt i(vout)
 alterparam dn_on=0
 reset
-dc vout 0.7 1.05 0.025
+dc vout 0.7125 1.0375 0.025
 wrdata model_dc_s10.txt i(vout)
 alterparam up_on=0
 reset
-dc vout 0.7 1.05 0.025
+dc vout 0.7125 1.0375 0.025
 wrdata model_dc_s00.txt i(vout)
 .endc

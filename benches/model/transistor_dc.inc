@@ -27,14 +27,16 @@ set wr_singlescale
 set wr_vecnames
 
 * S11, S10 and S00 in turn; i(vout) is the current out of OUT
-dc vout 0.7 1.05 0.025
+* S10 and S00 run only on the points halfway along the 25 mV grid, and the fit takes S11 there too.
+* The model is judged on the other S11 points, both ends of 0.7 to 1.05 V among them.
+dc vout 0.7 1.05 0.0125
 wrdata dc_s11.txt i(vout)
 alterparam dn_on=0
 reset
-dc vout 0.7 1.05 0.025
+dc vout 0.7125 1.0375 0.025
 wrdata dc_s10.txt i(vout)
 alterparam up_on=0
 reset
-dc vout 0.7 1.05 0.025
+dc vout 0.7125 1.0375 0.025
 wrdata dc_s00.txt i(vout)
 .endc

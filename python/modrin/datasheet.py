@@ -65,6 +65,7 @@ MODEL_NUMBERS = [
 MODEL_TEXTS = ["corner", "process", "netlist"]
 MODEL_LISTS = [
     ("dc.vout", "dc.iup_transistor", "dc.inet_transistor", "dc.iup_model", "dc.inet_model"),
+    ("check.vout", "check.inet_transistor", "check.inet_model"),
     ("cycles.error_ns", "cycles.q_transistor_fc", "cycles.q_model_fc"),
     ("spur.spectrum.freq_hz", "spur.spectrum.vctrl_v"),
 ]
@@ -450,6 +451,9 @@ def plot_dc(run_data, folder):
         current_axis.plot(vout, (iup_m - inet_m) * 1e6, "--", color=colour(index), linewidth=1)
         mismatch_axis.plot(vout, inet_t / NOMINAL_CURRENT * 100, "o", color=colour(index), markersize=3)
         mismatch_axis.plot(vout, inet_m / NOMINAL_CURRENT * 100, "-", color=colour(index), linewidth=1)
+        check = fit["check"]
+        mismatch_axis.plot(np.array(check["vout"]), np.array(check["inet_transistor"]) / NOMINAL_CURRENT * 100, "x",
+                           color=colour(index), markersize=4)
     current_axis.set_ylabel("IUP, IDN (uA)")
     current_axis.set_title("IUP (up triangles) and IDN (down); lines are the model", fontsize=9)
     current_axis.legend(fontsize=7, ncol=2)
@@ -718,6 +722,7 @@ def document(run_data, label, output, images, layout):
         "IUP is the current out of OUT in S10 (UP high, DN low), and IDN is IUP less the current in S11 (both",
         f"high). The points are the transistor sweeps that the model bench recorded on the {fitted} netlist,",
         "and the lines are the model fitted at the same corner.",
+        "The crosses in the mismatch plot are the S11 points that the fit did not use, where the model is judged.",
     )
     lines += ["", "### Charge per cycle in locked operation", ""]
     lines += picture("Charge per cycle in the locked testbench at tt", images["charge"], output)
@@ -771,7 +776,9 @@ def document(run_data, label, output, images, layout):
     lines += [""]
     sentences = [
         "The curve difference is the largest difference between the mismatch-against-output curves of the model",
-        "and the transistors.",
+        "and the transistors, taken at output voltages that the fit did not use.",
+        "The fit takes the points halfway along the 25 mV grid from 0.7 to 1.05 V, and the model is judged on",
+        "the grid itself, both ends included.",
     ]
     if model_match:
         sentences.append(f"The specification's limit is {model_match}.")

@@ -152,6 +152,47 @@ def curve_error_pp(vout, i_s11_transistor, i_s11_model):
     return float(np.max(np.abs(difference[inside])))
 
 
+def split_sweep(vout, fit_vout, tolerance=1e-6):
+    """Indices of the S11 sweep at the fit's output voltages, and of the points the fit did not use."""
+    vout = np.asarray(vout, dtype=float)
+    fit_vout = np.asarray(fit_vout, dtype=float)
+    distance = np.abs(vout[:, None] - fit_vout[None, :])
+    used = distance.min(axis=1) <= tolerance
+    found = distance.min(axis=0) <= tolerance
+    if not found.all():
+        missing = ", ".join(f"{v:.4g}" for v in fit_vout[~found])
+        raise FitError(f"the S11 sweep lacks the fit points at {missing} V")
+    fit_index = np.array([int(np.argmin(distance[:, k])) for k in range(len(fit_vout))])
+    return fit_index, np.flatnonzero(~used)
+
+
+def off_fit_error(vout, fit_vout, i_s11_transistor, i_s11_model):
+    """Model against transistors on the S11 points that the fit did not use, across the whole sweep.
+
+    Returns the largest difference in pp, the output voltage where it occurs and the points compared.
+    """
+    vout = np.asarray(vout, dtype=float)
+    if len(i_s11_transistor) != len(vout) or len(i_s11_model) != len(vout):
+        raise FitError("model and transistor sweeps differ in length")
+    if not (np.all(np.isfinite(i_s11_transistor)) and np.all(np.isfinite(i_s11_model))):
+        raise FitError("a current of the S11 sweeps is not finite")
+    _, check = split_sweep(vout, fit_vout)
+    check = check[(vout[check] >= SWEEP[0] - 1e-9) & (vout[check] <= SWEEP[1] + 1e-9)]
+    if len(check) < 2:
+        raise FitError("fewer than two points off the fit within 0.7 to 1.05 V")
+
+    # both ends of the range must be judged, not only the points between the fit's
+    if vout[check].min() > SWEEP[0] + 1e-6 or vout[check].max() < SWEEP[1] - 1e-6:
+        raise FitError(f"the points off the fit span {vout[check].min():.4g} to {vout[check].max():.4g} V, "
+                       f"not 0.7 to 1.05 V")
+    model = mismatch_curve_pct(np.asarray(i_s11_model)[check])
+    transistor = mismatch_curve_pct(np.asarray(i_s11_transistor)[check])
+    difference = model - transistor
+    worst = int(np.argmax(np.abs(difference)))
+    return {"error_pp": float(abs(difference[worst])), "worst_vout": float(vout[check][worst]),
+            "check_index": check}
+
+
 # CHARGE PER CYCLE
 def cycle_charges(time, current, references, before=5e-9):
     """Charge out of OUT in windows [reference - before, reference - before + PERIOD)."""

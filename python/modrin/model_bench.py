@@ -73,6 +73,17 @@ def simulate(folder, *decks):
         raise BenchError("; ".join(failures))
 
 
+def same_points(first, second):
+    return len(first) == len(second) and np.allclose(first, second, rtol=0, atol=1e-6)
+
+
+def read_sweeps(folder, prefix):
+    sweeps = {state: fit.read_columns(folder / f"{prefix}_{state}.txt", ["i(vout)"]) for state in ("s11", "s10", "s00")}
+    if not same_points(sweeps["s00"]["scale"], sweeps["s10"]["scale"]):
+        raise BenchError(f"{prefix}_s00.txt: sweep points differ from {prefix}_s10.txt")
+    return sweeps
+
+
 def compile_model(folder):
     if shutil.which("openvaf") is None:
         raise BenchError("openvaf is not on PATH")
@@ -150,13 +161,12 @@ def run(env):
                              "transistor_cycles.inc", header, netlist, generated=("cycles_drive.inc",))
     simulate(folder, dc_deck, cycles_deck)
 
-    # static fit and its check on the compiled model
-    sweeps = {state: fit.read_columns(folder / f"dc_{state}.txt", ["i(vout)"]) for state in ("s11", "s10", "s00")}
-    vout = sweeps["s11"]["scale"]
-    for state in ("s10", "s00"):
-        if not np.allclose(sweeps[state]["scale"], vout):
-            raise BenchError(f"dc_{state}.txt: sweep points differ from dc_s11.txt")
-    p = fit.fit_static(vout, sweeps["s11"]["i(vout)"], sweeps["s10"]["i(vout)"], sweeps["s00"]["i(vout)"], vdd)
+    # static fit on the S10 points, with S11 taken at the same voltages
+    sweeps = read_sweeps(folder, "dc")
+    vout, s11_vout = sweeps["s10"]["scale"], sweeps["s11"]["scale"]
+    fit_index, _ = fit.split_sweep(s11_vout, vout)
+    p = fit.fit_static(vout, sweeps["s11"]["i(vout)"][fit_index], sweeps["s10"]["i(vout)"],
+                       sweeps["s00"]["i(vout)"], vdd)
 
     # edges: a first guess, then one secant step on the compiled model
     names = ["v(up)", "v(dn)", "i(vout)"]
@@ -182,9 +192,15 @@ def run(env):
     dc_model = write_deck(folder, "model_dc.sp", "Modrin model, static curves", "model_dc.inc", header,
                           generated=("model_card.inc",))
     simulate(folder, dc_model)
-    model_sweeps = {state: fit.read_columns(folder / f"model_dc_{state}.txt", ["i(vout)"])
-                    for state in ("s11", "s10", "s00")}
-    curve_err = fit.curve_error_pp(vout, sweeps["s11"]["i(vout)"], model_sweeps["s11"]["i(vout)"])
+    model_sweeps = read_sweeps(folder, "model_dc")
+    for state in ("s11", "s10"):
+        if not same_points(model_sweeps[state]["scale"], sweeps[state]["scale"]):
+            raise BenchError(f"model_dc_{state}.txt: sweep points differ from dc_{state}.txt")
+    s11_transistor, s11_model = sweeps["s11"]["i(vout)"], model_sweeps["s11"]["i(vout)"]
+    off_fit = fit.off_fit_error(s11_vout, vout, s11_transistor, s11_model)
+    check_index = off_fit["check_index"]
+    curve_err = off_fit["error_pp"]
+    fit_residual = fit.curve_error_pp(vout, s11_transistor[fit_index], s11_model[fit_index])
 
     # reference spur: the model locked in the loop filter
     matched = [k for k, kind in enumerate(kinds[:first]) if kind == "matched"][-1]
@@ -222,13 +238,20 @@ def run(env):
         "dc": {
             "vout": vout.tolist(),
             "iup_transistor": sweeps["s10"]["i(vout)"].tolist(),
-            "inet_transistor": sweeps["s11"]["i(vout)"].tolist(),
+            "inet_transistor": s11_transistor[fit_index].tolist(),
             "ileak_transistor": sweeps["s00"]["i(vout)"].tolist(),
             "iup_model": model_sweeps["s10"]["i(vout)"].tolist(),
-            "inet_model": model_sweeps["s11"]["i(vout)"].tolist(),
+            "inet_model": s11_model[fit_index].tolist(),
             "ileak_model": model_sweeps["s00"]["i(vout)"].tolist(),
         },
+        "check": {
+            "vout": s11_vout[check_index].tolist(),
+            "inet_transistor": s11_transistor[check_index].tolist(),
+            "inet_model": s11_model[check_index].tolist(),
+            "worst_vout": off_fit["worst_vout"],
+        },
         "curve_err_pp": curve_err,
+        "fit_residual_pp": fit_residual,
         "cycles": {
             "kind": kinds,
             "error_ns": [e * 1e9 for e in errors],
@@ -261,6 +284,8 @@ def run(env):
     cycle_err = float(np.sqrt(np.mean((q_model[matched_cycles] - q_transistor[matched_cycles]) ** 2)))
     figures = {
         "curve_err_pp": curve_err,
+        "curve_err_vout": off_fit["worst_vout"],
+        "fit_residual_pp": fit_residual,
         "spur_dbc": spur,
         "budget_sum_dbc": split["sum_dbc"],
         "budget_agreement_db": agreement,
