@@ -449,11 +449,14 @@ def plot_dc(run_data, folder):
         current_axis.plot(vout, (iup_t - inet_t) * 1e6, "v", color=colour(index), markersize=3)
         current_axis.plot(vout, iup_m * 1e6, "-", color=colour(index), linewidth=1, label=name)
         current_axis.plot(vout, (iup_m - inet_m) * 1e6, "--", color=colour(index), linewidth=1)
-        mismatch_axis.plot(vout, inet_t / NOMINAL_CURRENT * 100, "o", color=colour(index), markersize=3)
-        mismatch_axis.plot(vout, inet_m / NOMINAL_CURRENT * 100, "-", color=colour(index), linewidth=1)
         check = fit["check"]
-        mismatch_axis.plot(np.array(check["vout"]), np.array(check["inet_transistor"]) / NOMINAL_CURRENT * 100, "x",
-                           color=colour(index), markersize=4)
+        check_vout, check_t = np.array(check["vout"]), np.array(check["inet_transistor"])
+        line_vout = np.concatenate([vout, check_vout])
+        order = np.argsort(line_vout)
+        line_m = np.concatenate([inet_m, np.array(check["inet_model"])])[order]
+        mismatch_axis.plot(vout, inet_t / NOMINAL_CURRENT * 100, "o", color=colour(index), markersize=3)
+        mismatch_axis.plot(check_vout, check_t / NOMINAL_CURRENT * 100, "x", color=colour(index), markersize=4)
+        mismatch_axis.plot(line_vout[order], line_m / NOMINAL_CURRENT * 100, "-", color=colour(index), linewidth=1)
     current_axis.set_ylabel("IUP, IDN (uA)")
     current_axis.set_title("IUP (up triangles) and IDN (down); lines are the model", fontsize=9)
     current_axis.legend(fontsize=7, ncol=2)
