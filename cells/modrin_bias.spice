@@ -22,7 +22,7 @@ XMSU IREF IREF vbncd VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0
 * from VDD into a 5 uA generator moved it by 0.5 mV/V.
 XMBC vbncd vbncd nbc VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ N cascode density at 40 uA
 XRBC nbc VSS VSS sky130_fd_pr__res_high_po w=0.69 l=15.5  $ 7.5 kOhm, 0.3 V at 40 uA
-XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=3 nf=8 ad=27.84 as=34.8 pd=195.48 ps=243.48  $ 40 uA, four units
+XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=3 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9  $ 40 uA, four units
 XMP1C vbncd VBPC p1 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74  $ P cascode copy
 * The P feed has only 0.2 V above its cascode at ss_hot and moves the generator by 14 mV/V, so
 * VBNC is filtered at 170 kHz. PRE bypasses the filter during the preset. The VBP and VBPC
@@ -33,7 +33,7 @@ XMBF VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=10 nf=2 ad=6.96 as=13.92 pd
 XMBB VBNC PREB vbncd VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ filter bypass, LVT for 1.1 V of Vsg
 
 * VBN DIODE
-XMP6S p6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=3 nf=8 ad=27.84 as=34.8 pd=195.48 ps=243.48  $ 40 uA, four units
+XMP6S p6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=3 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9  $ 40 uA, four units
 XMP6C VBN VBPC p6 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74  $ P cascode copy
 XMVC VBN VBNC nv VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ N cascode at 4/10
 XMVS nv VBN VSS VSS sky130_fd_pr__nfet_01v8 w=38.4 l=3 nf=16 ad=5.568 as=6.264 pd=43.04 ps=48.42  $ fixed part density at 40 uA
