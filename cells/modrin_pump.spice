@@ -38,7 +38,7 @@ XMU7N gpr u3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 * DN DRIVE
 * The same chain as UP, with the last stage skewed the other way so that the N pair crosses high.
 * Its two pull-ups differ. With both at 8 um the drawn top was 1.7 to 2.8 fC positive per cycle
-* at tt and ss, so gno rises faster and gnr slower to widen the N pair's conduction by 12 to 21 ps.
+* at tt and ss, so gno rises faster and gnr slower to widen the N pair's conduction by 12 to 22 ps.
 XMD1P d1 DN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ input inverter, drives both paths
 XMD1N d1 DN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ input inverter, drives both paths
 XMD2P d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ inverting side
