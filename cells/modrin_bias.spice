@@ -31,6 +31,11 @@ XMP1C vbncd VBPC p1 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.
 XRBF vbncd VBNC VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=210  $ 234 kOhm
 XMBF VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=10 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16  $ 4 pF gate capacitor
 XMBB VBNC PREB vbncd VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ filter bypass, LVT for 1.1 V of Vsg
+* A few uA from VDD while EN and PRE are both high lift the generator and the filter, so that the
+* reference's cascode conducts before the feeds do and IREF does not rise far.
+XMBE pk ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off with EN low, long to leak little
+XMBK vbncd PREB pk VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 7 to 17 uA over the corners
+XMBN VBNC PRE vbncd VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ passes the low start of the bypass, where the P half is off
 
 * VBN DIODE
 XMP6S p6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=3 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9  $ 40 uA, four units

@@ -15,6 +15,9 @@ set size(XMP6C) {w 64 l 1 nf 4}
 set size(XRBF)  {w 0.35 l 210}
 set size(XMBF)  {w 48 l 10 nf 2}
 set size(XMBB)  {w 2 l 0.35 nf 1}
+set size(XMBN)  {w 2 l 0.15 nf 1}
+set size(XMBK)  {w 1 l 4 nf 1}
+set size(XMBE)  {w 1 l 1 nf 1}
 set size(XMVC)  {w 16 l 0.5 nf 4}
 set size(XMVS)  {w 38.4 l 3 nf 16}
 set size(XMDS)  {w 768 l 3 nf 32}
@@ -57,7 +60,7 @@ set pdk sky130::sky130_fd_pr__
 set pitch 0.8      ;# bus and trunk pitch
 # Trunks run in families, P side at the left and the high-impedance nets IREF, vbnr and nr
 # next to the rows. The VDD and VSS trunks and VSS shields keep the families apart.
-set spine {VBP VBPC pdd p1 p4 p5 p6 PREB VDD EN ENB PRE rc ncp VSS VCP IBA n3 n2 nbc vbncd nv VBN VBNC shield nr shield vbnr IREF}
+set spine {VBP VBPC pdd p1 p4 p5 p6 PREB VDD pk EN ENB PRE rc ncp VSS VCP IBA n3 n2 nbc vbncd nv VBN VBNC shield nr shield vbnr IREF}
 set ports {VDD VSS IREF EN VBP VBPC VBN VBNC VCP IBA PRE PREB}
 
 # DRAWING HELPERS
@@ -360,6 +363,8 @@ set units [list \
     [single XMKP pfet_01v8 EN VDD VBP] \
     [single XMKC pfet_01v8 EN VDD VBPC] \
     [single XMBB pfet_01v8_lvt PREB VBNC vbncd] \
+    [single XMBE pfet_01v8 ENB VDD pk] \
+    [single XMBK pfet_01v8_lvt PREB pk vbncd] \
     [single XMEP pfet_01v8 EN VDD ENB] \
     [single XMPT pfet_01v8 EN VDD rc] \
     [single XMI1P pfet_01v8 rc VDD PREB] \
@@ -408,6 +413,7 @@ set units [list \
     [single XMEN nfet_01v8 EN VSS ENB] \
     [single XMRT nfet_01v8 EN IREF vbnr] \
     [single XMSU nfet_01v8_lvt IREF vbncd IREF] \
+    [single XMBN nfet_01v8_lvt PRE VBNC vbncd] \
     [single XMBC nfet_01v8 vbncd nbc vbncd] \
     [single XMCP nfet_01v8 VCP ncp VCP] \
     [single XMKN nfet_01v8 ENB VSS VBN] \

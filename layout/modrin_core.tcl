@@ -12,7 +12,7 @@ set preset_n {w 6 l 0.15}          ;# XMTN
 set preset_p {w 12 l 0.35}         ;# XMTP
 set drive_l 0.15
 set drive_w(UP) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4 4  4 4}   ;# P and N width of stages 1 to 7
-set drive_w(DN) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4.5 2  10 2}
+set drive_w(DN) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4.5 2  8 1.5}
 set cap {w 35 count 6 columns 1}   ;# replica capacitor Cr, MIM units
 set psrc_rows 2
 set pcas_rows 1
