@@ -43,6 +43,13 @@ XCC VCN zero sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3  ; 5.5 pF, gain-bandwidth 
 XRZ zero comp VSS sky130_fd_pr__res_high_po w=0.69 l=232.7  ; 110k, flat gain 2.2 and zero 0.26 MHz with the cascode's 1/gm
 XCF VCN comp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  ; 50 fF keeps the output pole split above the zero
 
+* MIRROR BALANCE
+* The fold sources' common-mode current follows VDD, and XRZ with XCC takes about a tenth of it from
+* the mirror output at comp. The same kind of branch at base raises the mirror's gain by that part,
+* so the two halves still cancel at the first stage's output.
+XRB base balance VSS sky130_fd_pr__res_high_po w=0.69 l=232.7  ; matches XRZ
+XCB VSS balance sky130_fd_pr__cap_mim_m3_1 w=31.54 l=31.54  ; 2 pF, balances at 1 MHz with less start-up charge than a copy of XCC
+
 * PRESET
 XMSN VCN PRE VCP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1.3k with the P half
 XMSP VCN PREB VCP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; LVT, only 0.75 V of Vsg
@@ -55,5 +62,6 @@ XMCR VDD IBA hold VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=3
 XMNR hold nbias sink VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16  ; 30 uA, only while PRE is high, pulls the lower plate of Cc down from its disabled level
 XMSR sink PRE VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 10 mV at 30 uA
 XMSC zero PRE hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; bypasses Rz while Cc charges
+XMSB balance PRE hold VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; precharges XCB to the level of base, like XMSC
 
 .ends modrin_amp

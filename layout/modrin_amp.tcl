@@ -214,7 +214,7 @@ proc wire {} {
 # Tracks are 0.6 um apart. Each bus holds the nets of one row side, so stubs never cross.
 # The pair's nets are ordered so that each side has the same neighbours, and - leaves a track empty.
 set step 0.6
-bus bot 2.6 $step {comp base first diode VCN stage ibalow nbias VCP zero sink hold}
+bus bot 2.6 $step {comp base first diode VCN stage ibalow nbias VCP zero sink hold balance}
 set track(bot,VSS) 1.0
 bus nb_gate 22.7 $step {diode IBA first EN PREB PRE}
 bus na_gate 26.3 $step {PRE PREB IBA nbias vbp INM INP}
@@ -344,6 +344,7 @@ mos XMSN $nfet 2 0.15 42.55 $y up {VCP PRE VCN}
 mos XMSY $nfet 1 0.15 43.85 $y up {diode PRE first}
 mos XMSR $nfet 6 0.15 45.15 $y up {VSS PRE sink}
 mos XMSC $nfet 2 0.15 46.45 $y up {hold PRE zero}
+mos XMSB $nfet 2 0.15 47.75 $y up {hold PRE balance}
 ring p VSS down
 
 # COMPENSATION
@@ -373,6 +374,21 @@ rect metal4 [expr {$cf_x - 2.3}] [expr {$cf_y + 1.8}] [expr {$cf_x + 0.7}] [expr
 # Rz stands below Cf and Cc, its contacts up in the bus under the resistor row.
 row r_down r_down
 res XRZ 29.12 8 70.5 58.4 up {comp zero}
+
+# MIRROR BALANCE
+# XRB has the fingers of XRZ and lies under XCB, whose bottom plates are the balance net. The top
+# plates drop to the VSS rail on metal4 from the lower tab.
+set cb_left 82.5
+set cb_bottom 11.0
+row bot bot
+res XRB 29.12 8 84.0 11.5 down {base balance}
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCB w 22.3 l 22.3 nx 1 ny 2
+corner XCB $cb_left $cb_bottom
+set tab [expr {$cb_left + 22.3 / 2 + 0.2}]
+rect metal4 [expr {$tab - 0.26}] 0.3 [expr {$tab + 0.26}] [expr {$cb_bottom + 0.5}]
+rect metal3 [expr {$tab - 0.3}] 0.2 [expr {$tab + 0.3}] 1.8
+rect via2 [expr {$tab - 0.14}] 0.36 [expr {$tab + 0.14}] 0.64
+rect via3 [expr {$tab - 0.16}] 1.14 [expr {$tab + 0.16}] 1.46
 
 # COLUMNS
 column VSS 0.5 0.3
@@ -404,6 +420,7 @@ column VCP 55.1 0
 column PRE 55.9 0
 column PREB 56.7 0
 column zero 80.5 [expr {$bottom + 1.0}]
+column balance 100.0 [expr {$cb_bottom + 1.0}]
 wire
 
 # SUPPLIES AND PINS
