@@ -47,8 +47,11 @@ XCF VCN comp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  ; 50 fF keeps the output 
 * The fold sources' common-mode current follows VDD, and XRZ with XCC takes about a tenth of it from
 * the mirror output at comp. The same kind of branch at base raises the mirror's gain by that part,
 * so the two halves still cancel at the first stage's output.
+* XCB returns to nbias, which is as quiet as VSS at 1 MHz. When the bias arrives after the preset,
+* nbias lifts the balance node above base, and its decay then offsets the tail of XCC instead of
+* adding to it.
 XRB base balance VSS sky130_fd_pr__res_high_po w=0.69 l=232.7  ; matches XRZ
-XCB VSS balance sky130_fd_pr__cap_mim_m3_1 w=31.54 l=31.54  ; 2 pF, balances at 1 MHz with less start-up charge than a copy of XCC
+XCB nbias balance sky130_fd_pr__cap_mim_m3_1 w=31.54 l=31.54  ; 2 pF, balances at 1 MHz with less start-up charge than a copy of XCC
 
 * PRESET
 XMSN VCN PRE VCP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1.3k with the P half

@@ -377,7 +377,7 @@ res XRZ 29.12 8 70.5 58.4 up {comp zero}
 
 # MIRROR BALANCE
 # XRB has the fingers of XRZ and lies under XCB, whose bottom plates are the balance net. The top
-# plates drop to the VSS rail on metal4 from the lower tab.
+# plates reach the nbias track on metal4 from the lower tab, and the track runs on to them.
 set cb_left 82.5
 set cb_bottom 11.0
 row bot bot
@@ -385,10 +385,12 @@ res XRB 29.12 8 84.0 11.5 down {base balance}
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCB w 22.3 l 22.3 nx 1 ny 2
 corner XCB $cb_left $cb_bottom
 set tab [expr {$cb_left + 22.3 / 2 + 0.2}]
-rect metal4 [expr {$tab - 0.26}] 0.3 [expr {$tab + 0.26}] [expr {$cb_bottom + 0.5}]
-rect metal3 [expr {$tab - 0.3}] 0.2 [expr {$tab + 0.3}] 1.8
-rect via2 [expr {$tab - 0.14}] 0.36 [expr {$tab + 0.14}] 0.64
-rect via3 [expr {$tab - 0.16}] 1.14 [expr {$tab + 0.16}] 1.46
+set level $track(bot,nbias)
+rect metal2 40.0 [expr {$level - 0.15}] [expr {$tab + 0.3}] [expr {$level + 0.15}]
+rect via2 [expr {$tab - 0.14}] [expr {$level - 0.14}] [expr {$tab + 0.14}] [expr {$level + 0.14}]
+rect metal3 [expr {$tab - 0.3}] [expr {$level - 0.3}] [expr {$tab + 0.3}] [expr {$level + 1.2}]
+rect via3 [expr {$tab - 0.16}] [expr {$level + 0.64}] [expr {$tab + 0.16}] [expr {$level + 0.96}]
+rect metal4 [expr {$tab - 0.26}] [expr {$level + 0.5}] [expr {$tab + 0.26}] [expr {$cb_bottom + 0.5}]
 
 # COLUMNS
 column VSS 0.5 0.3
