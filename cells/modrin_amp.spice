@@ -40,7 +40,7 @@ XMP2 VCN vbp sload VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=
 
 * COMPENSATION
 XCC VCN zero sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3  ; 5.5 pF, gain-bandwidth 0.53 MHz
-XRZ zero comp VSS sky130_fd_pr__res_high_po w=0.69 l=232.7  ; 110k, flat gain 2.2 and zero 0.26 MHz with the cascode's 1/gm
+XRZ zero comp VSS sky130_fd_pr__res_high_po w=0.69 l=216  ; 102k, flat gain 2.2 with the mirror balance and zero 0.28 MHz with the cascode's 1/gm
 XCF VCN comp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  ; 50 fF keeps the output pole split above the zero
 
 * MIRROR BALANCE
@@ -50,7 +50,7 @@ XCF VCN comp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  ; 50 fF keeps the output 
 * XCB returns to nbias, which is as quiet as VSS at 1 MHz. When the bias arrives after the preset,
 * nbias lifts the balance node above base, and its decay then offsets the tail of XCC instead of
 * adding to it.
-XRB base balance VSS sky130_fd_pr__res_high_po w=0.69 l=232.7  ; matches XRZ
+XRB base balance VSS sky130_fd_pr__res_high_po w=0.69 l=216  ; matches XRZ
 XCB nbias balance sky130_fd_pr__cap_mim_m3_1 w=31.54 l=31.54  ; 2 pF, balances at 1 MHz with less start-up charge than a copy of XCC
 
 * PRESET

@@ -373,7 +373,7 @@ rect metal4 [expr {$cf_x - 2.3}] [expr {$cf_y + 1.8}] [expr {$cf_x + 0.7}] [expr
 
 # Rz stands below Cf and Cc, its contacts up in the bus under the resistor row.
 row r_down r_down
-res XRZ 29.12 8 70.5 58.4 up {comp zero}
+res XRZ 27.03 8 70.5 58.4 up {comp zero}
 
 # MIRROR BALANCE
 # XRB has the fingers of XRZ and lies under XCB, whose bottom plates are the balance net. The top
@@ -381,7 +381,7 @@ res XRZ 29.12 8 70.5 58.4 up {comp zero}
 set cb_left 82.5
 set cb_bottom 11.0
 row bot bot
-res XRB 29.12 8 84.0 11.5 down {base balance}
+res XRB 27.03 8 84.0 11.5 down {base balance}
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCB w 22.3 l 22.3 nx 1 ny 2
 corner XCB $cb_left $cb_bottom
 set tab [expr {$cb_left + 22.3 / 2 + 0.2}]
