@@ -41,7 +41,7 @@ XMBN VBNC PRE vbncd VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0
 XMP6S p6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=3 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9  $ 40 uA, four units
 XMP6C VBN VBPC p6 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74  $ P cascode copy
 XMVC VBN VBNC nv VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ N cascode at 4/10
-XMVS nv VBN VSS VSS sky130_fd_pr__nfet_01v8 w=38.4 l=3 nf=16 ad=5.568 as=6.264 pd=43.04 ps=48.42  $ fixed part density at 40 uA
+XMVS nv VBN VSS VSS sky130_fd_pr__nfet_01v8 w=54.4 l=4.25 nf=16 ad=7.888 as=8.874 pd=59.04 ps=66.42  $ fixed part density at 40 uA
 
 * VBP DIODE
 XMDS pdd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=768 l=3 nf=32 ad=111.36 as=118.32 pd=777.28 ps=825.86  $ P source at 8/5

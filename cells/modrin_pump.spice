@@ -1,12 +1,12 @@
 .subckt modrin_pump VDD VSS UP DN OUT REP VBP VBPC VBN VBNC VCN
 
 * P SOURCE AND CASCODE
-XMPS pd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=3 nf=20 ad=69.6 as=76.56 pd=485.8 ps=534.38  $ 100 uA near gm/Id 11, 1440 um2 for the mismatch at typical
+XMPS pd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=680 l=4.25 nf=40 ad=98.6 as=103.53 pd=691.6 ps=726.18  $ 100 uA near gm/Id 11, 2890 um2 for the mismatch at typical
 XMPC sp VBPC pd VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.48  $ L=1 so its gain holds the source drain to VDD, fits 1.05 V at 1.62 V
 
 * N SOURCE AND CASCODE
 XMNC sn VBNC nd VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ low Vdsat cascode
-XMNF nd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=3 nf=35 ad=12.528 as=12.528 pd=96.84 ps=96.84  $ fixed 87.5 uA near gm/Id 11.5, 252 um2 for the mismatch at typical
+XMNF nd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=119 l=4.25 nf=35 ad=17.748 as=17.748 pd=132.84 ps=132.84  $ fixed 87.5 uA near gm/Id 11.5, 506 um2 for the mismatch at typical
 XMNV nd VCN nv VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=10 ad=3.48 as=4.176 pd=26.9 ps=32.28  $ control 12.5 uA at half the fixed density, low Vdsat for headroom
 XRV nv VSS VSS sky130_fd_pr__res_high_po w=1 l=17.75  $ 6 kOhm, 75 mV keeps the control part out of triode at ss_cold
 

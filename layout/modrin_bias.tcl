@@ -19,7 +19,7 @@ set size(XMBN)  {w 2 l 0.15 nf 1}
 set size(XMBK)  {w 1 l 4 nf 1}
 set size(XMBE)  {w 1 l 1 nf 1}
 set size(XMVC)  {w 16 l 0.5 nf 4}
-set size(XMVS)  {w 38.4 l 3 nf 16}
+set size(XMVS)  {w 54.4 l 4.25 nf 16}
 set size(XMDS)  {w 768 l 3 nf 32}
 set size(XMDC)  {w 256 l 1 nf 16}
 set size(XMN2C) {w 64 l 0.5 nf 16}

@@ -1,8 +1,8 @@
 # SIZES
 # Unit fingers in um. A device of nf fingers is drawn as nf one-finger units, which netgen merges.
-set psrc {w 24 l 3 nf 20}          ;# P source XMPS, pump and replica each
+set psrc {w 17 l 4.25 nf 40}          ;# P source XMPS, pump and replica each
 set pcas {w 16 l 1 nf 10}          ;# P cascode XMPC
-set nfix {w 2.4 l 3 nf 35}         ;# N source fixed part XMNF
+set nfix {w 3.4 l 4.25 nf 35}         ;# N source fixed part XMNF
 set nctl {w 2.4 l 3 nf 10}         ;# N source control part XMNV
 set ncas {w 4 l 0.5 nf 10}         ;# N cascode XMNC
 set rctl {w 1 l 17.75}             ;# control resistor XRV
@@ -14,7 +14,7 @@ set drive_l 0.15
 set drive_w(UP) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4 4  4 4}   ;# P and N width of stages 1 to 7
 set drive_w(DN) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4.5 2  8 1.5}
 set cap {w 35 count 6 columns 1}   ;# replica capacitor Cr, MIM units
-set psrc_rows 2
+set psrc_rows 4
 set pcas_rows 1
 set nsrc_rows 5
 set ncas_rows 1
