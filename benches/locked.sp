@@ -35,10 +35,11 @@ XC2 mid 0 sky130_fd_pr__cap_mim_m3_1 w=273.7 l=273.7
 
 * SOLVER
 * The default truncation-error factor (trtol 7) let the charge per cycle move by up to 0.15 fC
-* with the step limit. With trtol 1 it holds within 0.01 fC from 25 to 50 ps.
+* with the step limit. With trtol 1 it holds within 0.01 fC from 25 to 50 ps, and within 0.001 fC
+* from 50 to 100 ps on the extracted top (locked at tt and ss_cold, skew at ff_hot).
 .options trtol=1
 
-.tran 10p {tfirst+48*tref} 0 50p
+.tran 10p {tfirst+48*tref} 0 100p
 
 .control
 save v(up) v(dn) i(vfilter) i(vdd) v(vdd)
