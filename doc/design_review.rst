@@ -189,3 +189,136 @@ Review of the drawn circuit
        corners). The remaining fix is in the circuit, a reference node that does not hang on the
        10 uA diode, and is open.
      - The psr row on the extracted circuit, listed in the pending list with its best figure.
+
+Review of the drawn landing
+---------------------------
+
+The drawn and modelled circuit was read again as a whole: a fresh clone's CI run, the extracted
+top's netlist, the locked waveform at ss_hot, 30-sample dc runs of two seeds on both netlists,
+the model bench's sweep, and Magic's antenna check on the drawn top. Rows D1 to D6 are its
+findings. The figures under "Covered by" come from the run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Supply rejection 29.42 dB at ss_hot on the extracted top (IUP 2.09 uA/V in S10), and 29.9
+       and 29.5 dB at two crossings. Holding the bias nodes to their rails in AC showed VBP's
+       ripple against VDD as the largest entry, then VBN and VBNC (53 mV/V at ss_hot, its 5 uA P
+       copy out of headroom), and a floor of 1.16 uA/V in the output stack itself.
+     - serious
+     - A local 10 uA reference beside the IREF pin feeds only the VBP and VBPC feeds; the core's
+       VBN comes from a 40 uA diode; VBNC from a 40 uA generator with headroom, filtered by
+       234 kOhm and 4 pF with a PRE bypass; the IREF P switch removed and the reference wiring
+       kept off VDD; the amplifier's supply gain cut to -44.9 to -50.7 dB by a balance branch
+       (row tightened to -40 dB). The output stack's floor was not cut, so the 33 dB aim is not
+       reached (design failures, "Supply rejection on the drawn circuit").
+     - The psr row at every corner on the extracted top ({PSR}); the crossings table ({XPSR});
+       the startup row; the amplifier's block row at -40 dB.
+   * - D2
+     - Net charge 2.81 fC at ss_hot, charge_mismatch 3.71 fC and skew 3.06 fC on the extracted
+       top, against 4 fC, because the wiring on the drive chains' inner nodes widened the P
+       pair's conduction against the N pair's.
+     - moderate
+     - The DN chain's last stage retimed on the extracted loads: gnr's pull-up (XMD6P) 8 to 4.5 um
+       and gno's pull-down (XMD7N) 2 to 1.5 um (design failures, "Switch drive on the drawn top").
+     - The charge ({Q}), charge_mismatch ({QM}) and skew ({SK}) rows on the extracted top.
+   * - D3
+     - The stretch mismatch row at 1% passed or failed with the draw: worst of 30 from 1.0 to
+       1.4% with the seed, rms about 0.5% on both netlists.
+     - moderate
+     - P sources 680/4.25 um (2890 um2) and N fixed parts 119/4.25 um (506 um2) in the pump and
+       the replica, at the old W/L; start-up kept within 2 us by the bias's start kick. The
+       extracted rms over 60 samples of two seeds is 0.337% (design failures, "Mismatch at
+       typical on the drawn arrays").
+     - The mismatch_typical stretch row and the mismatch row ({MM}).
+   * - D4
+     - The model row compared model and transistors at the fit's own 15 output voltages, so it
+       reported the fit's residual, and the model fault was caught at ss_hot alone (0.548 pp).
+     - moderate
+     - The fit takes the 25 mV midpoints and the row judges the whole grid including its ends.
+       The fault (P switches at 1.6 um) still gives its largest figure at ss_hot; no slip that
+       moves the model's figure by more was found among those tried (the README's section
+       "Model").
+     - The model_match row ({MODEL}) and its fault.
+   * - D5
+     - No LEF abstract for the level above.
+     - minor
+     - ``make lef`` writes the top's LEF with Magic under build/lef, and the top's analog
+       configuration lists it.
+     - signoff's lef check in modrin_top.
+   * - D6
+     - signoff checks no antennas, and the switch gates hang on drive wiring.
+     - minor
+     - ``make antenna`` runs Magic's antenna check on the drawn top in ``make test`` and fails on
+       a violation or on a check that cannot run.
+     - make test ({ANT}).
+
+Review of the supply-rejection and current-range plan
+-----------------------------------------------------
+
+The plan's sections on supply rejection and on the current range were read by one reviewer with
+the specification, the circuit and four of its testbenches, by hand arithmetic on the kit's model
+files. M5 and M6 concern the supply rejection built here. M1 to M4 and M7 concern the current
+range, which is not built yet and stands in the pending list; their fixes are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Range units with N parts copied from the 87.5 uA fixed part leave the control parts at
+       31 uA each at 400 uA, 9.4% of S11 mismatch (estimate).
+     - serious
+     - In the plan: each unit's N source a fixed part of the full 100 uA, no control part.
+     - Not built (pending row current_range).
+   * - M2
+     - At 400 uA the bias settles after PRE falls, so start-up at ss_cold begins from the rails
+       (2.3 to 3 us, estimate).
+     - serious
+     - In the plan: the preset ends after the bias settles at 400 uA, or a stronger VBP diode.
+     - Not built (pending row current_range).
+   * - M3
+     - Gain cycles with a 1 ns lead at 400 uA rail VCN and cut the gain to about 88% (estimate).
+     - serious
+     - In the plan: the lead is 1 ns / k at the range settings.
+     - Not built (pending row current_range).
+   * - M4
+     - A range change in lock shares the units' gate charge with VBP and nearly cuts every P
+       source off for about 0.1 us (estimate).
+     - serious
+     - In the plan: unit gates fed through kit resistors over 10 us or more, steering held while
+       they move, and a range-change row.
+     - Not built (pending row current_range).
+   * - M5
+     - An amplifier supply gain of -33 dB costs 1.79 uA/V on IDN, which alone misses 30 dB at
+       1.98 V.
+     - moderate
+     - The balance branch at the amplifier's mirror (a copy of Rz and 2 pF): -44.9 to -50.7 dB
+       on the extracted block at every corner and crossing.
+     - The amp_psr row of modrin_amp at -40 dB ({AMP}), and its crossings.
+   * - M6
+     - A 40 uA second diode alone leaves about 0.5 uA/V of layout term (estimate), and IDN did not
+       show the VBN ripple that would explain IUP.
+     - moderate
+     - v(VBN), v(VBP), v(VBPC) and v(VBNC) measured against VDD first (the breakdown table in the
+       design failures); the long lines now sit on the 40 uA VBN diode and the 160 uA VBP diode,
+       and the reference is local to IREF.
+     - The psr row at every corner and the crossings.
+   * - M7
+     - Range units that are off float SP near VDD and leak 10 to 30 nA into OUT at ff_hot
+       (estimate).
+     - minor
+     - In the plan: units that are off are parked on REP.
+     - Not built (pending row current_range).

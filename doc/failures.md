@@ -291,6 +291,102 @@ own 1.16 uA/V and about 0.2 mV/V on VBP from the reference, and taking the next 
 a larger reference current than the pin's 10 uA or an output stack with less capacitance from
 the n-well into SP.
 
+### Start-up through the VBNC filter
+With the filter on the start-up path the bias came up only after PRE had fallen, and the pump
+current overshot: 1460 uA for about 0.3 us at ff_hot, with REP 1.0 V above OUT (a probe of the
+startup deck, `signoff sim signoff/modrin.toml startup --corner ff_hot`). The start-up diode from
+IREF charged the generator and the filter capacitor with 10 uA, the P half of the bypass does not
+conduct below about 0.6 V, and while the reference's cascode was still off IREF rose to 1.38 V and
+drove the VBP feed far past its current. The drawn top of 2d0661e did the same, with a 661 uA
+peak. An N half was added to the bypass, and a 1 x 4 um LVT P device behind an EN switch feeds 7
+to 17 uA into the generator while EN and PRE are both high. The bias is now up about 0.1 us
+before PRE falls, the peak at ff_hot is 213 uA for about 40 ns, and start-up takes 0.60 to
+0.82 us over the four corners. Taking the cascode off the reference diode instead, so that it
+could not lag, left the bias with no way to start (the pump current stayed at zero).
+
+### Disabled current after the drive change
+The DN chain's larger pull-up on gno (10 um) raised the supply current with EN low to 1.08 uA at
+ff_hot against the 1 uA row (`signoff sim signoff/modrin.toml disabled --corner ff_hot`). Nearly
+all of it is the subthreshold leakage of the drive chains' off P devices, 44 nA per um of width
+there, and the start kick's EN switch added 0.02 uA. The gno pull-up is back at 8 um, the
+matching correction is taken on the gno pull-down (2 to 1.5 um), and the EN switch is 1 um long.
+The row reads 0.98 uA, and the locked charge is 0.09 to 0.56 fC over the corners.
+
+## Switch drive on the drawn top
+
+### Charge from the drive chains' wiring
+On the extracted top the net charge per cycle was 2.81 fC at ss_hot and 2.59 fC at ss_cold, against
+0.95 and 0.93 fC on the schematic. The two pairs' gate crossings already matched within 1.3 ps at
+ss_hot, but the P pair delivered 53.5 fC per cycle against the N pair's 50.7 fC. Removing the
+extracted capacitors of u2, u3, d2 and d3 from a 12-cycle copy of the locked deck took ss_hot from
+2.77 to 1.37 fC, and removing those of the four switch gates only to 2.58 fC, so the wire on the
+chains' inner nodes sets the difference. The DN chain was retimed in its last stage, where the
+single-width sensitivities move ss and ff the same way or apart:
+
+| Width change (12-cycle deck) | ss_hot (fC) | ff_hot (fC) |
+|---|---|---|
+| XMD6P 8 to 12 um | +1.17 | -0.18 |
+| XMD7P 8 to 12 um | -1.28 | -0.95 |
+| XMD6N 2 to 3 um | -0.53 | -0.12 |
+| XMD7N 2 to 3 um | +0.85 | +0.86 |
+
+- XMD6P at 4.5 um with XMD7P at 10 um gave 0.65 fC worst over the corners in the full locked runs,
+  1.68 fC of charge_mismatch and 0.90 fC of skew, but leaked too much with EN low (above).
+- XMD6P at 5 um with XMD7P at 10 um was drawn and gave no better linearity (2.13 fC at ss_cold).
+- XMD6P at 4.5 um with XMD7N at 1.5 um was kept. It gives 0.09 to 0.56 fC in the full locked runs
+  at the four corners (`signoff sim signoff/modrin.toml locked --samples 0`) and 0.80 fC of skew
+  worst at tt and ss_hot.
+
+## Amplifier supply gain
+
+### Common-mode current lost in the compensation branch
+On the extracted amplifier the VDD-to-VCN gain at 1 MHz was -35.8 dB at ss_cold (`signoff sim
+signoff/modrin_amp.toml amp_psr`). Most of it came from the folding stage. The fold sources'
+common-mode current follows VDD, because vbp misses VDD by 36.5 mV/V with only 0.24 V across its
+feed, and because the fold nodes' capacitance to VSS draws current. That current would cancel in
+the mirror, but the Rz and Cc branch at comp takes about 12% of the mirror's output, and that part
+reaches VCN. Holding vbp ideal still left -39.5 dB at ss_hot. A matching branch at base (a copy of
+Rz and 2 pF) gives the mirror the same loss on both sides, and the gain is now -44.9 to -50.7 dB
+at every corner and crossing on the extracted block.
+
+- With the balance capacitor returned to VSS, start-up rose from 1.40 to 1.76 us at ss_cold on the
+  extracted top. IBA rises after PRE has fallen in the top, so neither capacitor is precharged, and
+  the new one charged from base after release. Returned to nbias, it pushes the other way to Cc's
+  tail.
+- The balance raised the flat gain at 10 MHz from 2.31 to 2.45 at ss_cold, and the linearity
+  stretch row went from 2.096 to 2.161 fC. Rz and its copy are now 102 kOhm, and the row reads
+  2.049 fC there.
+- On the extracted top the amplifier's own supply term had been cancelling half of the loop's
+  ripple on VCN in S11 (-5.5 - 4.9j mV/V against 12.1 + 10.3j mV/V at ss_hot). With it gone, IDN in
+  the psr bench rose from 1.28 to 1.73 uA/V at ss_hot, still under IUP, so the psr row did not move.
+
+## Mismatch at typical on the drawn arrays
+
+The S11 mismatch of the dc bench is the P main-replica error minus the N one. With the P sources
+at 1440 um2 (pfet_01v8_lvt, 10.89 mV um) and the N fixed parts at 252 um2 (3.36 mV um), both near
+gm/Id 11, the estimate is 0.45% from P and 0.30% from N, 0.54% in all. Before this change the
+extracted top gave 0.565% rms over the 30 samples of seed 2, 1.34% worst (`signoff sim
+signoff/modrin.toml dc --corner tt --samples 30 --at vdd=1.62 --seed 2`), and the schematic 0.45%
+and 0.40% rms over seeds 1 and 2. Halving the sigma needs about twice the source area at the same
+W/L and current. Three attempts were made:
+
+- Attempt 1: every pump and replica source at twice the area and the same density, together with
+  the control parts and the bias copies that mirror them (XMCP, XMVS), P fingers 17 x 4.25 um. On
+  the schematic the rms over seeds 1 and 2 was 0.313% and 0.280% (0.297% over the 60 samples, 0.67%
+  worst). Drawn with seven N rows, the top failed LVS, so its extracted start-up (2.06 us at tt,
+  2.57 us at ff_hot) is indicative only.
+- Attempt 2: the control parts and XMCP kept, the N fixed parts (119/4.25 um) in five rows, XMVS at
+  the fixed parts' density. DRC and LVS passed and the top grew to 445 x 444 um, but start-up took
+  2.34 us at tt and 2.86 us at ff_hot: the larger VBP load settled after PRE had fallen.
+- Attempt 3: the circuit of attempt 2 on the bias with the start kick (section "Start-up through the
+  VBNC filter"). Start-up takes 0.62 to 1.03 us over the four corners (`signoff sim
+  signoff/modrin.toml startup --samples 0`), and the extracted top gives 0.369% rms over seed 1
+  and 0.300% over seed 2, 0.337% over the 60 samples, with 0.79% and 0.81% worst (`signoff sim
+  signoff/modrin.toml dc --corner tt --samples 30 --at vdd=1.62`, with and without `--seed 2`).
+  This is the circuit now built. In the same runs psr fell by 0.1 to 0.2 dB (30.67 dB at ss_hot),
+  and the locked gain spread to 94.0 to 101.5 uA over the corners (97.6 to 100.0 uA before),
+  inside its 90 to 110 uA row; the cause of the wider gain spread was not analysed.
+
 ## Simulation
 
 ### Ringing of the trapezoidal method on the extracted top
