@@ -263,9 +263,9 @@ findings. The figures under "Covered by" come from the run named in the README's
 Review of the supply-rejection and current-range plan
 -----------------------------------------------------
 
-The plan's sections on supply rejection and on the current range were read by one reviewer with
-the specification, the circuit and four of its testbenches, by hand arithmetic on the kit's model
-files. M5 and M6 concern the supply rejection built here. M1 to M4 and M7 concern the current
+The plan's sections "Supply rejection on the drawn circuit" and "Current range" (Modrin
+architecture) were read by one reviewer with the specification, the circuit and four of its
+testbenches, by hand arithmetic on the kit's model files. M5 and M6 concern the supply rejection built here. M1 to M4 and M7 concern the current
 range, which is not built yet and stands in the pending list; their fixes are in the plan.
 
 .. list-table::

@@ -273,20 +273,23 @@ Each row gives psr at ff_hot, ss_cold, ss_hot and tt, in dB.
 | VBP feed cascode at L = 1 | 29.19 | 30.14 | 29.76 | 29.78 | its larger overlap capacitance from VBP into VBNC |
 | no P switch on IREF, the VDD sheet kept off the reference's trunks, the IREF pin's drop beside VSS | 31.09 | 32.16 | 31.60 | 31.77 | the wiring's injection into IREF, the reference and its cascode node fell from about 21 to about 10 nA per volt |
 | VBN diode at 80 uA | 30.94 | 32.02 | 31.47 | 31.62 | no gain |
-| as built (below) | 30.76 | 31.72 | 30.80 | 31.50 | start-up back within 2 us |
+| the filter and the cleaned reference, start-up mended (below) | 30.76 | 31.72 | 30.80 | 31.50 | start-up back within 2 us |
+| with the amplifier's balance branch (section "Amplifier supply gain") | 30.73 | 31.69 | 30.78 | 31.47 | IDN rose to 1.73 uA/V at ss_hot, under IUP |
+| with the sources at twice the area (section "Mismatch at typical on the drawn arrays"), as built | 30.64 | 31.59 | 30.67 | 31.30 | `make test` on 9fd289e in the work tree |
 
 The variant with the filter and the cleaned reference wiring started too slowly: 2.48 us at
 ss_cold and 2.35 us at ss_hot (`signoff sim signoff/modrin.toml startup`). The start-up diode
 from IREF charged the 8 pF filter capacitor with 10 uA, and the VBP feed waited on it. The start-up
 diode and the VBP and VBPC feed cascodes now take the generator's own node, the filter capacitor
-is 4 pF, and start-up is 0.81 us at ss_cold and ss_hot, 1.08 us at tt and 1.69 us at ff_hot.
+is 4 pF, and start-up was then 0.81 us at ss_cold and ss_hot, 1.08 us at tt and 1.69 us at ff_hot.
+With the start kick (next entry) it is 0.62 to 1.03 us.
 
 In the circuit as built, the reference node moves 0.18 mV/V at ss_hot against 0.33 mV/V before
 the wiring change. Each fF from a VDD-referenced net into IREF or the reference node still moves
 every P current by about 0.1 uA/V, because the reference is a 10 uA diode and its relative error
-is the injected current over 10 uA whatever the diode's size. The psr crossings run outside CI
-(`signoff sim crossings/modrin_crossings.toml psr --corner C` on the same layout) gave 30.77 dB
-worst, at fs, 85 C and 1.62 V. The 33 dB aim is not reached. What remains is the output stack's
+is the injected current over 10 uA whatever the diode's size. On the circuit as built, `make
+crossings` on 800b9e7 (the crossings table) gives 30.64 dB worst, at fs, 85 C and 1.62 V, and
+30.84 dB at ss, 85 C, 1.98 V. The 33 dB aim is not reached. What remains is the output stack's
 own 1.16 uA/V and about 0.2 mV/V on VBP from the reference, and taking the next 2 dB needs either
 a larger reference current than the pin's 10 uA or an output stack with less capacitance from
 the n-well into SP.
