@@ -27,6 +27,12 @@ Rdn dn_s dn 500
 Xdut vdd 0 iref en up dn out modrin
 Vout out 0 {vout}
 
+* SOLVER
+* With the default truncation-error factor (trtol 7) the current into the held OUT of the schematic
+* rang from step to step at ff_hot, 2.4 uA each way about its mean, and the 2 percent band never
+* held. trtol 1, as in the locked bench, damps it.
+.options trtol=1
+
 .control
 save i(vout) v(en)
 
