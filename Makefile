@@ -24,7 +24,7 @@ blocks:
 # generated figures for the README: the locked run at tt and the drawn top
 PYTHON_EXE ?= python3
 plots: layout
-	signoff sim signoff/modrin.toml locked --corner tt
+	signoff sim signoff/modrin.toml locked --corner tt --samples 0
 	python3 python/modrin/plot_locked.py build/signoff/modrin.sim.locked/spec/locked/tt/locked.txt doc/locked_tt.png "Locked run at tt, extracted top"
 	$(PYTHON_EXE) python/modrin/plot_layout.py build/layout/modrin.gds doc/layout_top.png
 

@@ -196,7 +196,9 @@ Review of the drawn landing
 The drawn and modelled circuit was read again as a whole: a fresh clone's CI run, the extracted
 top's netlist, the locked waveform at ss_hot, 30-sample dc runs of two seeds on both netlists,
 the model bench's sweep, and Magic's antenna check on the drawn top. Rows D1 to D6 are its
-findings. The figures under "Covered by" come from the run named in the README's results.
+findings. The figures under "Covered by" come from the fresh-clone CI run of 7500bd5, except the
+crossings (``make crossings`` on the same circuit) and the second mismatch seed (a work-tree run of
+the same circuit).
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +221,9 @@ findings. The figures under "Covered by" come from the run named in the README's
        kept off VDD; the amplifier's supply gain cut to -44.9 to -50.7 dB by a balance branch
        (row tightened to -40 dB). The output stack's floor was not cut, so the 33 dB aim is not
        reached (design failures, "Supply rejection on the drawn circuit").
-     - The psr row at every corner on the extracted top ({PSR}); the crossings table ({XPSR});
-       the startup row; the amplifier's block row at -40 dB.
+     - The psr row at every corner on the extracted top (30.64 dB worst, at ff_hot); the
+       crossings table (30.64 dB worst, at fs, 85 C, 1.62 V); the startup row; the amplifier's
+       block row at -40 dB.
    * - D2
      - Net charge 2.81 fC at ss_hot, charge_mismatch 3.71 fC and skew 3.06 fC on the extracted
        top, against 4 fC, because the wiring on the drive chains' inner nodes widened the P
@@ -228,7 +231,8 @@ findings. The figures under "Covered by" come from the run named in the README's
      - moderate
      - The DN chain's last stage retimed on the extracted loads: gnr's pull-up (XMD6P) 8 to 4.5 um
        and gno's pull-down (XMD7N) 2 to 1.5 um (design failures, "Switch drive on the drawn top").
-     - The charge ({Q}), charge_mismatch ({QM}) and skew ({SK}) rows on the extracted top.
+     - The charge (0.53 fC worst), charge_mismatch (1.72 fC) and skew (0.84 fC) rows on the
+       extracted top.
    * - D3
      - The stretch mismatch row at 1% passed or failed with the draw: worst of 30 from 1.0 to
        1.4% with the seed, rms about 0.5% on both netlists.
@@ -237,7 +241,8 @@ findings. The figures under "Covered by" come from the run named in the README's
        the replica, at the old W/L; start-up kept within 2 us by the bias's start kick. The
        extracted rms over 60 samples of two seeds is 0.337% (design failures, "Mismatch at
        typical on the drawn arrays").
-     - The mismatch_typical stretch row and the mismatch row ({MM}).
+     - The mismatch_typical stretch row and the mismatch row (0.79% worst of 30; 0.337% rms
+       over 60 samples of two seeds).
    * - D4
      - The model row compared model and transistors at the fit's own 15 output voltages, so it
        reported the fit's residual, and the model fault was caught at ss_hot alone (0.548 pp).
@@ -246,7 +251,7 @@ findings. The figures under "Covered by" come from the run named in the README's
        The fault (P switches at 1.6 um) still gives its largest figure at ss_hot; no slip that
        moves the model's figure by more was found among those tried (the README's section
        "Model").
-     - The model_match row ({MODEL}) and its fault.
+     - The model_match row (1.3e-4 pp worst; the fault 0.591 pp at ss_hot) and its fault.
    * - D5
      - No LEF abstract for the level above.
      - minor
@@ -258,15 +263,16 @@ findings. The figures under "Covered by" come from the run named in the README's
      - minor
      - ``make antenna`` runs Magic's antenna check on the drawn top in ``make test`` and fails on
        a violation or on a check that cannot run.
-     - make test ({ANT}).
+     - make test (0 violations on the drawn top).
 
 Review of the supply-rejection and current-range plan
 -----------------------------------------------------
 
 The plan's sections "Supply rejection on the drawn circuit" and "Current range" (Modrin
 architecture) were read by one reviewer with the specification, the circuit and four of its
-testbenches, by hand arithmetic on the kit's model files. M5 and M6 concern the supply rejection built here. M1 to M4 and M7 concern the current
-range, which is not built yet and stands in the pending list; their fixes are in the plan.
+testbenches, by hand arithmetic on the kit's model files. M5 and M6 concern the supply rejection
+built here. M1 to M4 and M7 concern the current range, which is not built yet and stands in the
+pending list; their fixes are in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +313,7 @@ range, which is not built yet and stands in the pending list; their fixes are in
      - moderate
      - The balance branch at the amplifier's mirror (a copy of Rz and 2 pF): -44.9 to -50.7 dB
        on the extracted block at every corner and crossing.
-     - The amp_psr row of modrin_amp at -40 dB ({AMP}), and its crossings.
+     - The amp_psr row of modrin_amp at -40 dB (-47.25 dB worst, at ss_cold), and its crossings.
    * - M6
      - A 40 uA second diode alone leaves about 0.5 uA/V of layout term (estimate), and IDN did not
        show the VBN ripple that would explain IUP.

@@ -40,6 +40,24 @@ PINS = {
     "OUT": ("analog", "to the loop filter, 0.7 to 1.05 V"),
 }
 
+# What the netlists do in each state of the input pins, in the words of the rows that judge it.
+PIN_STATES = [
+    ("low", "any",
+     "Both sources are off: VBP and VBPC are clamped to VDD, VBN, VBNC and IBA to VSS. PRE is high, so REP is "
+     "tied to OUT and VCN to VCP. OUT sees only leakage. IREF still sinks its current, through the start-up "
+     "diode into the clamped VBNC. The supply current beyond IREF is the disabled row."),
+    ("rising, until PRE falls", "any",
+     "The bias starts with PRE still high, so REP stays tied to OUT and VCN to VCP. PRE falls 0.25 to 0.8 us "
+     "after EN rises (the bias block's own row), and the replica loop takes over. The startup and restart "
+     "rows judge the time to a steady current."),
+    ("high", "UP low, DN low (S00)", "Both sources run into REP. OUT sees only the leakage of the off switches."),
+    ("high", "UP high, DN low (S10)", "IUP flows out of OUT, and the N source runs into REP."),
+    ("high", "UP low, DN high (S01)", "IDN is drawn from OUT, and the P source runs into REP."),
+    ("high", "UP high, DN high (S11)",
+     "IUP flows out of OUT and IDN is drawn from it. The replica loop holds their difference within the "
+     "mismatch row."),
+]
+
 CONDITIONS = [
     ("Supply voltage, VDD", "1.62", "1.8", "1.98", "V"),
     ("Temperature", "-40", "27", "85", "C"),
@@ -689,6 +707,8 @@ def document(run_data, label, output, images, layout):
     # PINS AND CONDITIONS
     lines += ["", "## Pins", ""]
     lines += table_lines(("Pin", "Type", "Description"), [(pin, *PINS[pin]) for pin in run_data["pins"]])
+    lines += ["", "### Pin states", ""]
+    lines += table_lines(("EN", "UP and DN", "Behaviour"), PIN_STATES)
     lines += ["", "## Operating conditions", ""]
     lines += table_lines(("Parameter", "Min", "Typ", "Max", "Unit"), CONDITIONS)
     lines += [""]

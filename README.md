@@ -47,70 +47,81 @@ high, so each pair makes before it breaks.
 ## Results
 
 Every row of the specification is judged on the extracted layout. The figures below come from
-`make test` on commit 662bc99 in the work tree (signoff run signoff/modrin.toml, which simulates
-the extracted top for every bench that instantiates `modrin` and the extracted leaves for the loop
-bench). The worst corner or sample is named. The two model rows come from the Verilog-A model
-fitted to the extracted top at each corner. The schematic column comes from an earlier run of the
-same circuit on the schematic netlists (the cells of commit 4725deb), with no wire loads, the old
-20 ps step limit and the default truncation error of the transient benches, so its charge figures
-carry up to about 0.1 fC of integration error (design failures, "Charge figures that moved with the
-step limit"). [The datasheet](doc/datasheet.md) holds the full table of one recorded run with its
-plots, and `make datasheet` regenerates it.
+`.ci/run` in a fresh clone of commit 7500bd5 with an empty HOME (43.4 minutes on 8 cores), whose
+`make test` runs `signoff run signoff/modrin.toml`: it simulates the extracted top for every bench
+that instantiates `modrin` and the extracted leaves for the loop bench. The worst corner or sample
+is named. The two model rows come from the Verilog-A model fitted to the extracted top at each
+corner. The schematic column comes from `signoff sim signoff/modrin.toml locked dc loop psr
+startup skew linearity disabled --schematic`, run in the work tree on the netlists and benches of
+the same commit. The schematic netlists carry junction areas but no wire loads, since every block
+is drawn. [The datasheet](doc/datasheet.md) holds the full table of the same CI run with its plots,
+and `make datasheet` regenerates it.
 
 | Row | Limit | Extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
-| Net charge per cycle | at most 4 fC | 2.81 fC | ss_hot | 1.89 fC | ff_hot |
-| Net charge per cycle, 30 samples at tt and 1.62 V | at most 4 fC | 3.71 fC | sample 28 | 1.29 fC | sample 6 |
-| Phase-error-to-charge gain at tt | 95 to 105 uA | 97.9 uA | tt | 100.6 uA | tt |
-| Phase-error-to-charge gain | 90 to 110 uA | 97.6 uA | ss_hot | 102.0 uA | ss_cold |
-| UP/DN mismatch, 30 samples at tt and 1.62 V | at most 5% | 1.26% | sample 21 | 0.76% | sample 27 |
-| Current compliance over 0.7 to 1.05 V | within 5% | 0.14% | ss_hot | 0.13% | ss_hot |
-| Phase margin, lower of S00 and S11 | at least 55 deg | 66.9 deg | ff_hot | 67.8 deg | ff_hot |
-| Supply rejection at 1 MHz | at least 30 dB | **29.4 dB** | ss_hot | 33.4 dB | ss_hot |
-| Start-up from enable | at most 2 us | 1.46 us | ss_hot | 1.40 us | ss_hot |
-| Supply power at tt | at most 1.2 mW | 0.71 mW | tt | 0.70 mW | tt |
-| Mismatch at typical, 30 samples (stretch) | at most 1% | 1.26% | sample 21 | 0.76% | sample 27 |
-| Model against transistors | at most 0.5 pp | 6.8e-5 pp | ss_cold | | |
-| Reference spur (stretch, model estimate) | at most -70 dBc | -96.8 dBc | ss_cold | | |
-| Start-up after an EN-low pulse of 0.1 to 1 us (own row) | at most 2 us | 1.25 us | ss_cold, 1 us | 1.18 us | ss_cold, 0.3 us |
-| Net charge with UP and DN up to 100 ps apart (own row) | at most 4 fC | 3.06 fC | ss_hot, -100 ps, 200 ps edges | 2.21 fC | ff_hot, +100 ps, 200 ps edges |
-| Departure from a straight line, phase error new every cycle (own stretch row) | at most 1 fC | 2.10 fC | ss_cold | 2.03 fC | ss_cold |
-| Supply current with EN low, beyond IREF (own row) | at most 1 uA | 0.94 uA | ff_hot | 0.94 uA | ff_hot |
+| Net charge per cycle | at most 4 fC | 0.53 fC | tt | 1.59 fC | ff_hot |
+| Net charge per cycle, 30 samples at tt and 1.62 V | at most 4 fC | 1.72 fC | sample 22 | 1.07 fC | sample 2 |
+| Phase-error-to-charge gain at tt | 95 to 105 uA | 96.4 uA | tt | 99.2 uA | tt |
+| Phase-error-to-charge gain | 90 to 110 uA | 94.0 uA | ff_hot | 103.7 uA | ss_cold |
+| UP/DN mismatch, 30 samples at tt and 1.62 V | at most 5% | 0.79% | sample 2 | 0.70% | sample 20 |
+| Current compliance over 0.7 to 1.05 V | within 5% | 0.11% | ss_hot | 0.12% | ss_hot |
+| Phase margin, lower of S00 and S11 | at least 55 deg | 67.6 deg | ff_hot | 68.5 deg | ff_hot |
+| Supply rejection at 1 MHz | at least 30 dB | 30.6 dB | ff_hot | 34.7 dB | ss_hot |
+| Start-up from enable | at most 2 us | 1.02 us | ff_hot | 0.79 us | ff_hot |
+| Supply power at tt | at most 1.2 mW | 0.98 mW | tt | 0.97 mW | tt |
+| Mismatch at typical, 30 samples (stretch) | at most 1% | 0.79% | sample 2 | 0.70% | sample 20 |
+| Model against transistors, off the fit points | at most 0.5 pp | 1.3e-4 pp | ss_cold | | |
+| Reference spur (stretch, model estimate) | at most -70 dBc | -96.4 dBc | ss_cold | | |
+| Start-up after an EN-low pulse of 0.1 to 1 us (own row) | at most 2 us | 0.83 us | ss_cold, 1 us | 0.66 us | ss_cold, 1 us |
+| Net charge with UP and DN up to 100 ps apart (own row) | at most 4 fC | 0.84 fC | ff_hot, +100 ps, 200 ps edges | 1.99 fC | ff_hot, +100 ps, 200 ps edges |
+| Departure from a straight line, phase error new every cycle (own stretch row) | at most 1 fC | **2.18 fC** | ss_cold | **2.10 fC** | ss_cold |
+| Supply current with EN low, beyond IREF (own row) | at most 1 uA | 0.99 uA | ff_hot | 0.98 uA | ff_hot |
 
-Supply rejection misses 30 dB at ss_hot on the extracted top, although the schematic has 3.4 dB of
-margin. The bias hangs on the 10 uA reference, so a few tens of fF of wiring between nets that
-follow VDD and nets that must stay on VSS are enough to move every pump current. Rewiring the bias
-and core into shielded families of nets took it from 22.4 to 29.4 dB. The row stands in
-`signoff/pending` with this figure, and the design failures record the attempts.
+Every binding row is met on the extracted top, and every configuration ends in SIGNOFF PASS. The
+linearity stretch row, which gates nothing, is missed on both netlists and is printed from
+`signoff/pending` (design failures, "History of phase error: three attempts"), as is the current
+range, which is not built yet.
+
+Supply rejection on the extracted top is 31.30 dB at tt, 31.59 dB at ss_cold, 30.67 dB at ss_hot
+and 30.64 dB at ff_hot. The bias has a local 10 uA reference beside the IREF pin that feeds only
+the VBP and VBPC legs, a 40 uA diode for the core's VBN, a VBNC generator with headroom at 1.62 V
+behind a 234 kOhm and 4 pF filter that PRE bypasses, and a 1 x 4 um start kick that brings the bias
+up before PRE falls. The amplifier's supply gain is cut by a balance branch at its mirror. The
+33 dB aim is not reached: with every bias node held ideal, the output stack alone keeps 1.16 uA/V
+at ss_hot, from the n-well and cascode capacitance into SP, and the 10 uA reference still carries
+about 0.2 mV/V onto VBP (design failures, "Supply rejection on the drawn circuit"). Over 60
+fixed-seed samples at tt and 1.62 V (the CI run's seed and a second seed run in the work tree on
+the same circuit), the mismatch rms on the extracted top is 0.337%, against 0.53% in the design
+review's 60 samples of the drawn circuit before the sources went to twice their area.
 
 The blocks are signed off on their own too (kind analog, DRC in Magic's full rules and the kit's
 KLayout deck, LVS, and one row each), in the same run:
 
 | Configuration | Row | Limit | Extracted worst |
 |---|---|---|---|
-| modrin_bias | preset release after EN | 0.25 to 0.8 us | 0.69 us at ss_cold |
-| modrin_core | P source current into OUT | 90 to 110 uA | 99.9 to 100.6 uA |
-| modrin_amp | amplifier VDD-to-VCN gain at 1 MHz | at most -33 dB | -35.8 dB at ss_cold |
-| modrin_top | net charge per cycle of the drawn top | at most 4 fC | 2.81 fC at ss_hot |
+| modrin_bias | preset release after EN | 0.25 to 0.8 us | 0.73 us at ss_cold |
+| modrin_core | P source current into OUT | 90 to 110 uA | 97.4 to 101.4 uA |
+| modrin_amp | amplifier VDD-to-VCN gain at 1 MHz | at most -40 dB | -47.25 dB at ss_cold |
+| modrin_top | supply rejection of the drawn top, and its LEF | at least 30 dB | 30.64 dB at ff_hot; LEF read |
 
 The crossings of the ranges (ss and -40 C and 85 C at 1.98 V, ff at both temperatures at 1.62 V,
-tt with high and low passives, sf and fs at 85 C and 1.62 V) are in `doc/crossings.md`. Every
-block bench holds there. Supply rejection misses 30 dB at two of them (29.9 dB at ss, 85 C,
-1.98 V and 29.5 dB at fs, 85 C, 1.62 V), for the same reason as above, and start-up is slowest
-at ss, -40 C, 1.98 V (1.78 us).
+tt with high and low passives, sf and fs at 85 C and 1.62 V) are in `doc/crossings.md`, from `make
+crossings` on the same circuit and benches. Every row holds there. Supply rejection is lowest at
+fs, 85 C, 1.62 V (30.64 dB), and start-up is slowest at sf, 85 C, 1.62 V (0.94 us).
 
 ![The drawn top: bias at the upper left, amplifier at the lower left, core with Cr at the right](doc/layout_top.png)
 
-The top is 298 x 390 um. The picture is generated by `make plots` (`python/modrin/plot_layout.py`
-on build/layout/modrin.gds).
+The top is 445 x 425 um. The picture is generated by `make plots` (`python/modrin/plot_layout.py`
+on build/layout/modrin.gds) on 7500bd5, and `make lef` writes the top's abstract of the same size.
 
 ![Charge per cycle and one matched pulse in the locked run at tt](doc/locked_tt.png)
 
 The locked plot is generated by `make plots` (`python/modrin/plot_locked.py` on the locked run at
-tt of the extracted top). It shows the net charge of each reference cycle and the filter current
-around one matched pulse. Between pulses the filter current is flat within 0.07 uA rms. With the
-default truncation-error factor of ngspice it rang at about 10 uA there (design failures,
-"Ringing of the trapezoidal method on the extracted top").
+tt of the extracted top, on 7500bd5). It shows the net charge of each reference cycle and the
+filter current around one matched pulse. From 5 to 20 ns after each matched pulse of cycles 16 to
+32 the filter current is 0.68 uA rms and 2.0 uA peak to peak about a mean of 0.5 nA, at the
+100 ps step limit. With the default truncation-error factor of ngspice it rang at about 10 uA
+there (design failures, "Ringing of the trapezoidal method on the extracted top").
 
 What is not met or not built stands in `signoff/pending`. The design faults found in review are in
 `doc/design_review.rst`, and the failures met while building are in `doc/failures.md`.
@@ -136,40 +147,48 @@ The model bench (`model` in `signoff/modrin.toml`, `python/modrin/model_bench.py
 corner on the extracted top. It simulates the transistors in a dc sweep of S11, S10 and S00 and in
 one pulse train (matched pulses, a lone UP and a lone DN pulse, 1 ns leads each way and 16 cycles
 of fixed-seed phase error, with OUT held at 0.85 V), fits the model with `python/modrin/fit.py`,
-and reruns the compiled model on the same sweep. `curve_err_pp` is the largest difference of
-(IUP - IDN)/100 uA between model and transistors over 0.7 to 1.05 V. The bench then locks the model
-in the loop filter of the synthesizer (N = 60, Kvco = 80 MHz/V, C1 = 10 pF, R2 = 14 kOhm,
-C2 = 150 pF) for 400 reference cycles and takes the spur from the ripple of the last 256. A second
-record of 1024 cycles applies the phase error of a third-order MASH modulator (fixed seed,
-fraction 0.1234) and gives the in-band noise rise and the largest in-band fractional spur.
-`python/modrin/budget.py` splits the reference spur into mismatch, injection and leakage from the
-fitted parameters. Every spur figure is an estimate by the model.
+and reruns the compiled model on the same sweep. The fit takes the 14 midpoints of the 25 mV grid
+(0.7125 to 1.0375 V), and the model is judged at the 15 grid points that the fit did not use,
+0.7 to 1.05 V with both ends. `curve_err_pp` is the largest difference of (IUP - IDN)/100 uA
+between model and transistors there. The bench then locks the model in the loop filter of the
+synthesizer (N = 60, Kvco = 80 MHz/V, C1 = 10 pF, R2 = 14 kOhm, C2 = 150 pF) for 400 reference
+cycles and takes the spur from the ripple of the last 256. A second record of 1024 cycles applies
+the phase error of a third-order MASH modulator (fixed seed, fraction 0.1234) and gives the
+in-band noise rise and the largest in-band fractional spur. `python/modrin/budget.py` splits the
+reference spur into mismatch, injection and leakage from the fitted parameters. Every spur figure
+is an estimate by the model.
 
-In the fresh-clone CI run of 00d2fed the model follows the transistors' mismatch curve within
-6.8e-5 pp at every corner, because the replica loop holds INET within a few nA over the range and a
-cubic follows that. The reference spur estimate is -96.8 dBc at ss_cold and -109.5 dBc at tt. Almost all of it
-is the edge part of the budget (the pairs' different delays and extra conduction times, which the
-loop cancels with a phase offset of up to 27 ps), and the budget's sum agrees with the record
-within 0.9 dB at every corner. The fractional-N record raises the in-band phase noise by 21.4 to
-28.9 dB over an ideal pump, with a largest in-band spur of -55.0 dBc at ss_cold.
+In the fresh-clone CI run of 7500bd5 the model follows the transistors' mismatch curve within
+1.3e-4 pp at every corner off its fit points (9.0e-6 pp at tt, 1.34e-4 pp at ss_cold), because the
+replica loop holds INET within a few nA over the range and a cubic follows that. The reference spur
+estimate is -96.4 dBc at ss_cold and -113.4 dBc at tt. Almost all of it is the edge part of the
+budget (the pairs' different delays and extra conduction times, which the loop cancels with a phase
+offset of up to 5.2 ps), and the budget's sum agrees with the record within 0.7 dB at every
+corner. The fractional-N record raises the in-band phase noise by 19.3 to 27.7 dB over an ideal
+pump, with a largest in-band spur of -56.2 dBc at ss_cold.
 
 The planted fault `tests/faults/p_switch_width.patch` (P steering switches 1.6 um instead of
-16 um) is caught by the model row alone. It gives 0.548 pp at ss_hot, where the replica loop runs
-out of range above about 0.9 V, and stays under the limit at the other corners, so its margin is
-thin. Bias slips that move a cascode gate were tried for a firmer catch and gave at most 0.15 pp,
-because the bias copies follow the change.
+16 um) is caught by the model row alone. In the same run it gives 0.591 pp at ss_hot against the 0.5 pp limit. The replica loop runs out of range above
+about 0.9 V there, and the cubic cannot follow the bend, while at the other corners the loop still
+holds INET flat and the fault stays under the limit, so its margin is thin. Firmer slips were
+tried on the model bench (P switches of 1.0 to 1.5 um, narrower N switches, standard-Vt amplifier
+input pairs, moved cascode gates), and none was caught with more margin, because the replica loop
+and the bias copies follow each of them.
 
 ## Use
 
 ```
 make          # the locked testbench at tt, with its figures
-make test     # the Python tests, the layouts, then signoff on every configuration, then the pending list
+make test     # the Python tests, the layouts, the antenna check, the LEF, then signoff on every configuration, then the pending list
 ```
 
 `make bench BENCH=dc CORNER=ss_cold` runs one sign-off testbench at one corner, `make model
 CORNER=tt` runs the model bench at one corner, `make datasheet` writes `doc/datasheet.md` and its
 plots from the last `signoff run signoff/modrin.toml` in `build/signoff/modrin`, `make layout` draws
-every block and the top into `build/layout/` (GDS and .mag, never committed), `make blocks` runs the
+every block and the top into `build/layout/` (GDS and .mag, never committed), `make lef` writes the
+top's LEF abstract with Magic to `build/lef/modrin.lef` for the level above (signoff's lef check
+reads it in `modrin_top`), `make antenna` runs Magic's antenna check on the drawn top and fails on
+any violation or on a check that cannot run (part of `make test`), `make blocks` runs the
 block testbenches in `benches/blocks/` at tt outside sign-off, `make crossings` runs the quick
 benches at the crossings of the ranges and writes `doc/crossings.md`, and `make plots` remakes the
 two pictures in `doc/`.

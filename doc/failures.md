@@ -400,12 +400,38 @@ charge against 1.75 fC with the trapezoidal method, with the same gain (97.9 uA)
 numerical and its mean is 5 nA. With `trtol=1` and the trapezoidal method (next entry) the
 same run has 0.07 uA rms there and 1.69 fC of net charge.
 
+### Start-up of the schematic held by integration ringing
+The schematic run of the start-up bench (`signoff sim signoff/modrin.toml startup --schematic`,
+on 800b9e7) gave 9.9 us at ff_hot, where the extracted top gave 1.03 us. The bias nodes were flat
+within 80 uV after 6 us, and VBNC had settled from the filter by about 2 us, but the current into
+the held OUT alternated from one 5 ns step to the next, 2.4 uA each way about its mean, so the 2
+percent band never held. It is the trapezoidal method's ringing at the default truncation-error
+factor, as in the locked bench. The bench now runs trtol 1: 0.79 us at ff_hot on the schematic
+and 0.62 to 1.02 us on the extracted top.
+
 ### Time of a whole sign-off run
 On the extracted top a locked run takes 3 to 4 minutes and the first dc bench, which swept 56
 points in each state with gmin stepping at every point, 2 to 4 minutes per sample. The dc sweep now
 takes the 15 points of 0.7 to 1.05 V in 25 mV steps, and the skew row runs delays of -100, 0 and
 +100 ps. `.ci/run` in a fresh clone of befd374 still took 42 minutes on 8 cores, over the
 30-minute aim, and a third of it is the 30 locked samples of charge_mismatch on the extracted top.
+
+The stiffer bias and the doubled sources took the extracted top from 447 to 612 devices, because
+every finger is a device of its own in the extracted netlist (the VBP feed XMN2S alone is 64). A
+locked run at tt went from 146 to 248 s (`signoff sim signoff/modrin.toml locked --corner tt
+--samples 0` on 2d0661e and on 9fd289e, side by side), and `make test` in the work tree of 9fd289e
+took 54.5 minutes. The locked and skew benches now run a 100 ps step limit: on the extracted top the
+locked charge moved from 0.53439 to 0.53375 fC at tt and from 0.08532 to 0.08470 fC at ss_cold, and
+the skew figure at ff_hot (200 ps edges, 100 ps apart) from 0.84308 to 0.84376 fC, while a locked
+run at tt took 134 s in place of 182 s (the run's deck in plain ngspice, one thread, three runs side
+by side). The linearity bench keeps 50 ps, because 100 ps moved its
+figure by 0.010 to 0.014 fC. The top's own configuration judged the charge row with a second
+locked run at four corners (278 s of the run), which the main configuration already makes on the
+same extracted top; its row is now supply rejection. `.ci/run` in a fresh clone of 7500bd5 took
+43.4 minutes (2604 s) on 8 cores, still over the 30-minute bound: the spec check took 2165 s and
+the two faults 302 s. What remains is the extracted device count. Drawing the bias's large devices
+(XMN2S, XMDS, XMDC, XMN2C and the reference they copy) in wider fingers, each together with the
+device it copies, would cut it without changing a ratio; it is not done.
 
 ### Charge figures that moved with the step limit
 The transient benches ran with a 20 ps step limit and the default truncation-error factor (trtol
