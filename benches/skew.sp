@@ -31,10 +31,13 @@ XC2 mid 0 sky130_fd_pr__cap_mim_m3_1 w=273.7 l=273.7
 * SOLVER
 * The default truncation-error factor (trtol 7) let the charge per cycle move by up to 0.15 fC
 * with the step limit. With trtol 1 it holds within 0.01 fC from 25 to 50 ps, and within 0.001 fC
-* from 50 to 100 ps on the extracted top (locked at tt and ss_cold, skew at ff_hot).
+* from 50 to 100 ps on the extracted top (locked at tt and ss_cold, skew at ff_hot). From 100 to
+* 200 ps it moved by 0.001 fC at tt and 0.012 fC at ss_cold (locked, extracted top) and by at
+* most 0.0011 fC over the six skew runs at ff_hot, with 20 to 30% fewer time points; 400 ps moved
+* the locked charge at tt by 0.008 fC, so the limit stays at 200 ps.
 .options trtol=1
 
-.tran 10p {tfirst+24*tref} 0 100p
+.tran 10p {tfirst+24*tref} 0 200p
 
 .control
 save v(up) v(dn) i(vfilter)

@@ -433,6 +433,24 @@ the two faults 302 s. What remains is the extracted device count. Drawing the bi
 (XMN2S, XMDS, XMDC, XMN2C and the reference they copy) in wider fingers, each together with the
 device it copies, would cut it without changing a ratio; it is not done.
 
+Timed runs of 5d196d1 on the extracted top, one thread each, gave 160 to 165 s for a locked run,
+76 to 88 s for a dc run, about 95 s for a skew run, 240 s for a linearity run and 228 s of wall
+time (309 s of processor time) for the model bench at one corner, of which about 100 s was its
+transistor sweep. With 64 dc runs, 34 locked runs and 24 skew runs in the spec check, the dc bench
+alone was a third of the processor time. Two changes followed:
+
+- The dc bench and the model bench's transistor sweep now sweep OUT as a slow transient (next
+  entry but one). `signoff sim signoff/modrin.toml dc --corner tt` took 12.6 s in place of 88 s,
+  and the model bench's transistor sweep 9 s in place of about 100 s.
+- The locked and skew benches run a 200 ps step limit. In hand runs of the sign-off decks (one
+  thread) the locked charge moved from 0.5338 to 0.5330 fC at tt and from 0.0847 to 0.0835 fC at
+  ss_cold, the gain from 96.380 to 96.385 uA at tt, and the time points fell from 20128 to 14366
+  at tt. The skew row at ff_hot (`signoff sim signoff/modrin.toml skew --corner ff_hot`, 100 and
+  200 ps side by side) moved by at most 0.0011 fC over its six runs (0.84376 to 0.84363 fC
+  worst) and took 329 s of processor time in place of 414 s. A 400 ps limit moved the locked
+  charge at tt by 0.008 fC and was not taken. The linearity bench keeps 50 ps, because 200 ps
+  moved its figure at tt from 1.6924 to 1.7115 fC.
+
 ### Charge figures that moved with the step limit
 The transient benches ran with a 20 ps step limit and the default truncation-error factor (trtol
 7). In hand runs of the sign-off decks of the extracted top (the run folders of the last `make
@@ -451,6 +469,23 @@ the dc bench on the extracted top. The dc bench now goes to source stepping at o
 gminsteps=0`) and takes about 25 s with the same figures. In hand runs of the dc deck at the four
 corners and in `signoff sim signoff/modrin.toml dc --corner tt` with its 60 samples, mismatch moved
 by less than 1e-5 pp and compliance by less than 1e-4 pp.
+
+Source stepping still took 30 cold solves of about 1580 Newton iterations each, 76 to 88 s a run
+on the extracted top, because ngspice in this mode repeats the operating point at every point of
+a dc sweep. The dc bench now drives OUT with a staircase of 15 steps of 25 mV, one a millisecond,
+and runs a transient with the backward-difference method and steps of 0.1 to 0.2 ms, so that each
+point starts from the one before; the current is read at the end of each millisecond, a thousand
+times the slowest time constant of the circuit (the VBNC filter, about 1 us). The second state
+(S10) is a second transient after the switch parameter changes. The model bench's transistor
+sweep does the same over 29 points of 12.5 mV. Side by side with the old bench
+(`signoff sim signoff/modrin.toml dc --corner ss_cold,ss_hot,ff_hot,tt` on both), compliance agreed
+within 1e-4 pp (0.048077 and 0.048077% at tt, 0.067852 and 0.067951% at ss_cold, 0.11482 and
+0.11477% at ss_hot, 0.038319 and 0.038318% at ff_hot) and the bias voltages to the digits printed.
+The 30 samples at tt and 1.62 V (`signoff sim signoff/modrin.toml dc --corner tt --samples 30 --at
+vdd=1.62`) give 0.79446% worst in sample 2 and 0.369% rms, the figures of the old bench. The model
+bench at tt (`signoff sim signoff/modrin.toml model --corner tt`, old and new side by side) gave
+a model_match figure of 8.4e-6 pp in place of 9.0e-6 pp, and its S10 currents agreed within
+0.1 nA.
 
 ### Top cell
 - The locked run of the first extracted top stopped at 90 ns on a time step too small at the
