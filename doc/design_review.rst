@@ -196,7 +196,7 @@ Review of the drawn landing
 The drawn and modelled circuit was read again as a whole: a fresh clone's CI run, the extracted
 top's netlist, the locked waveform at ss_hot, 30-sample dc runs of two seeds on both netlists,
 the model bench's sweep, and Magic's antenna check on the drawn top. Rows D1 to D6 are its
-findings. The figures under "Covered by" come from the fresh-clone CI run of 7500bd5, except the
+findings. The figures under "Covered by" come from the fresh-clone CI run of ff64a71, except the
 crossings (``make crossings`` on the same circuit) and the second mismatch seed (a work-tree run of
 the same circuit).
 
