@@ -3,15 +3,15 @@ CORNER ?= tt
 BENCH ?= locked
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_BLOCKS := modrin_bias modrin_core modrin_amp
+LAYOUT_BLOCKS := modrin_bias modrin_core modrin_amp modrin_boost
 
-.PHONY: all bench blocks plots layout lef antenna crossings datasheet datasheet-check model pytest signoff test clean
+.PHONY: all bench blocks plots layout extracted lef antenna crossings datasheet datasheet-check model pytest signoff test clean
 .NOTPARALLEL:
 
 all: bench
 
 # one sign-off bench at one corner, while designing
-bench:
+bench: extracted
 	signoff sim signoff/modrin.toml $(BENCH) --corner $(CORNER)
 
 # block testbenches, outside sign-off
@@ -23,7 +23,7 @@ blocks:
 
 # generated figures for the README: the locked run at tt and the drawn top
 PYTHON_EXE ?= python3
-plots: layout
+plots: extracted
 	signoff sim signoff/modrin.toml locked --corner tt --samples 0
 	python3 python/modrin/plot_locked.py build/signoff/modrin.sim.locked/spec/locked/tt/locked.txt doc/locked_tt.png "Locked run at tt, extracted top"
 	$(PYTHON_EXE) python/modrin/plot_layout.py build/layout/modrin.gds doc/layout_top.png
@@ -38,6 +38,19 @@ layout-%:
 	@$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s build/layout/$*.gds || { echo "no build/layout/$*.gds"; tail -20 build/layout/$*.log; exit 1; }
 
+# Magic's extraction of the cells that signoff/modrin.toml simulates, with the fingers of each
+# device joined into one instance as the schematic writes it. The block configurations extract,
+# because the main one names the joined netlists.
+EXTRACTED_CELLS := modrin modrin_bias modrin_core modrin_amp
+extracted: layout
+	signoff extract signoff/modrin_top.toml modrin
+	signoff extract signoff/modrin_core.toml modrin_core modrin_bias
+	signoff extract signoff/modrin_amp.toml modrin_amp
+	@mkdir -p build/joined
+	@for cell in $(EXTRACTED_CELLS); do \
+	  python3 python/modrin/fingers.py build/extracted/$$cell.spice build/joined/$$cell.spice || exit 1; \
+	done
+
 # LEF abstract of the drawn top, for the level above
 lef: layout
 	@mkdir -p build/lef
@@ -51,7 +64,7 @@ antenna: layout
 	python3 python/modrin/antenna.py modrin --layout build/layout --out build/antenna
 
 # the model bench at one corner: fit, model against transistors, spur records
-model: layout
+model: extracted
 	signoff sim signoff/modrin.toml model --corner $(CORNER)
 
 # doc/datasheet.md and its plots from the last recorded signoff run of signoff/modrin.toml
@@ -67,7 +80,7 @@ crossings: layout
 pytest:
 	python3 -m pytest -q tests
 
-signoff: layout lef
+signoff: extracted lef
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -51,7 +51,7 @@ XMD5P d2 d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XMD5N d2 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper
 XMD6P gnr d2 VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ slower rise, so the N pair turns off later
 XMD6N gnr d2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ falls slower than it rises
-XMD7P gno d3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ falls slower than it rises, off and leaking with EN low
+XMD7P gno d3 VDD VDD sky130_fd_pr__pfet_01v8 w=9.8 l=0.18 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18  $ the drive of 8 um at 0.15 um, long because it is off with EN low and leaked 0.36 uA at ff_hot
 XMD7N gno d3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ slower fall, so the N pair to OUT turns off later
 
 .ends modrin_pump

@@ -11,8 +11,9 @@ set switch_n {w 8 l 0.35}          ;# N steering switches and the replica's on c
 set preset_n {w 6 l 0.15}          ;# XMTN
 set preset_p {w 12 l 0.35}         ;# XMTP
 set drive_l 0.15
+set drive_long(DN,7,p) 0.18        ;# XMD7P, off with EN low, at 0.15 um it leaked 0.36 uA at ff_hot
 set drive_w(UP) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4 4  4 4}   ;# P and N width of stages 1 to 7
-set drive_w(DN) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4.5 2  8 1.5}
+set drive_w(DN) {8 4  4 2  4 2  0.42 0.42  0.42 0.42  4.5 2  9.8 1.5}
 set cap {w 35 count 6 columns 1}   ;# replica capacitor Cr, MIM units
 set psrc_rows 4
 set pcas_rows 1
@@ -421,14 +422,14 @@ set pitch 1.5                      ;# column pitch, a gate stub fits between two
 
 # One finger without gate contacts. EDGE is the diffusion edge that faces the channel, SIDE is
 # where the channel lies.
-proc finger {name model w x edge side} {
+proc finger {name model w l x edge side} {
     set p [string match *pfet* $model]
-    set half [expr {$::drive_l / 2.0 + 0.29 + 0.18 * $p}]
+    set half [expr {$l / 2.0 + 0.29 + 0.18 * $p}]
     set end [expr {$p ? 0.31 : 0.13}]
     set y0 [expr {$side eq "up" ? $edge - $w - $end : $edge - $end}]
     set wanted [list [expr {$x - $half}] $y0 [expr {$x + $half}] [expr {$y0 + $w + 2 * $end}]]
     box [um [lindex $wanted 0]] [um $y0] [um [lindex $wanted 0]] [um $y0]
-    magic::gencell sky130::$model $name w $w l $::drive_l nf 1 guard 0 topc 0 botc 0
+    magic::gencell sky130::$model $name w $w l $l nf 1 guard 0 topc 0 botc 0
     select cell $name
     set drawn [lmap value [select bbox] { expr {$value * 0.005} }]
     foreach a $drawn b $wanted {
@@ -457,6 +458,12 @@ proc tap_strip {kind x1 x2 y xs} {
     foreach x $xs {
         rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
     }
+}
+
+# Drawn length of one drive finger
+proc drive_length {input stage row} {
+    if {[info exists ::drive_long($input,$stage,$row)]} { return $::drive_long($input,$stage,$row) }
+    return $::drive_l
 }
 
 proc drive {input} {
@@ -492,7 +499,6 @@ proc drive {input} {
     bus $tag.hi {VDD}
 
     # columns
-    set strip [expr {$drive_l / 2.0 + 0.145}]
     set k 0
     foreach column $columns {
         lassign $column stage kind flip side wp wn
@@ -504,11 +510,13 @@ proc drive {input} {
             if {$flip} { set nets [lreverse $nets] }
             lassign $nets left gate right
             dict set gates $row $gate
+            set l [drive_length $input $stage $row]
+            set strip [expr {$l / 2.0 + 0.145}]
             if {$row eq "p"} {
-                finger XM$letter${stage}P$k $pfet $w $x $pbottom down
+                finger XM$letter${stage}P$k $pfet $w $l $x $pbottom down
                 set edge $pbottom
             } else {
-                finger XM$letter${stage}N$k $nfet $w $x $ntop up
+                finger XM$letter${stage}N$k $nfet $w $l $x $ntop up
                 set edge $ntop
             }
             foreach net [list $left $right] sign {-1 1} {

@@ -24,11 +24,11 @@ FULL_SCHEDULE = charge.SCHEDULE + ["matched"]  # the record ends inside this 49t
 
 
 # SYNTHETIC RECORDS
-def pulse_times(kind, first_edge, cycle):
+def pulse_times(kind, first_edge, cycle, lead=LEAD):
     nominal = first_edge + cycle * PERIOD
     fall = nominal + WIDTH
-    up_rise = nominal - LEAD if kind == "up_leading" else nominal
-    dn_rise = nominal - LEAD if kind == "dn_leading" else nominal
+    up_rise = nominal - lead if kind == "up_leading" else nominal
+    dn_rise = nominal - lead if kind == "dn_leading" else nominal
     return (up_rise, fall), (dn_rise, fall)
 
 
@@ -51,6 +51,7 @@ def locked_record(
     swap=False,
     sign=1,
     seed=1,
+    lead=LEAD,
 ):
     """Write a record as the locked deck does and return the charge of each cycle.
 
@@ -60,7 +61,7 @@ def locked_record(
     up_pulses, dn_pulses, spikes = [], [], []
     expected = []
     for cycle, kind in enumerate(kinds):
-        up, dn = pulse_times(kind, first_edge, cycle)
+        up, dn = pulse_times(kind, first_edge, cycle, lead)
         extra = 0.0 if injected is None else injected[cycle]
         if kind != "missing":
             up_pulses.append(up)
@@ -148,6 +149,48 @@ def test_each_cycle_gets_its_own_charge(tmp_path):
     assert measured == pytest.approx(expected[1:48], abs=1e-18)
     assert cycles[0]["kind"] == "partial"
     assert cycles[48]["kind"] == "partial"
+
+
+# PHASE STEP FROM THE LEAD PARAMETER
+@pytest.mark.parametrize("text", ["250p", "0.25n", "250P", "2.5e-10"])
+def test_short_lead_gives_known_gain(tmp_path, text):
+    record = tmp_path / "locked.txt"
+    locked_record(record, up_current=412e-6, dn_current=388e-6, lead=250e-12)
+    phase_step = charge.read_phase_step({"SIGNOFF_LEAD": text})
+    qnet_fc, gain_ua, cycles = charge.measure(record, phase_step)
+    assert phase_step == pytest.approx(250e-12, rel=1e-12)
+    assert [cycle["kind"] for cycle in cycles[1:48]] == charge.SCHEDULE[1:48]
+    assert qnet_fc == pytest.approx(12.0, abs=0.05)
+    assert gain_ua == pytest.approx(400.0, abs=0.1)
+
+
+def test_short_lead_with_default_step_fails_the_schedule(tmp_path):
+    record = tmp_path / "locked.txt"
+    locked_record(record, up_current=412e-6, dn_current=388e-6, lead=250e-12)
+    phase_step = charge.read_phase_step({})
+    assert phase_step == charge.PHASE_STEP
+    with pytest.raises(charge.MeasurementError, match="cycle 32 is matched, the schedule has up_leading"):
+        charge.measure(record, phase_step)
+
+
+@pytest.mark.parametrize(
+    "text, value",
+    [("1n", 1e-9), ("1e-9", 1e-9), ("1E-9", 1e-9), ("0.001u", 1e-9), ("1000p", 1e-9), (".5N", 0.5e-9), ("1meg", 1e6)],
+)
+def test_spice_numbers(text, value):
+    assert charge.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["abc", "", "1x", "1ns", "n", "1e", "nan", "inf", "1_0n", "1 n"])
+def test_text_that_is_no_spice_number_fails(text):
+    with pytest.raises(charge.MeasurementError, match="not a SPICE number"):
+        charge.read_phase_step({"SIGNOFF_LEAD": text})
+
+
+@pytest.mark.parametrize("text", ["-1n", "0", "0p", "1e400"])
+def test_lead_that_is_not_positive_and_finite_fails(text):
+    with pytest.raises(charge.MeasurementError, match="must be positive and finite"):
+        charge.read_phase_step({"SIGNOFF_LEAD": text})
 
 
 # MEANS OVER UNEQUAL CYCLES
@@ -267,10 +310,12 @@ def test_charge_is_exact_between_samples():
 
 
 # COMMAND LINE
-def run_script(*arguments, run_folder=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+def run_script(*arguments, run_folder=None, lead=None):
+    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_LEAD")}
     if run_folder is not None:
         environment["SIGNOFF_DIR"] = str(run_folder)
+    if lead is not None:
+        environment["SIGNOFF_LEAD"] = lead
     return subprocess.run(
         [sys.executable, str(SCRIPT), *map(str, arguments)],
         cwd=ROOT,
@@ -294,6 +339,33 @@ def test_script_prints_figures_and_table(tmp_path):
     assert [row[2] for row in rows[1:48]] == charge.SCHEDULE[1:48]
     assert float(rows[16][1]) == pytest.approx((3e-9 + 16 * PERIOD - PERIOD / 2) * 1e9, abs=1e-3)
     assert float(rows[20][3]) == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("lead", ["250p", "0.25n"])
+def test_script_takes_phase_step_from_lead(tmp_path, lead):
+    locked_record(tmp_path / "locked.txt", up_current=412e-6, dn_current=388e-6, lead=250e-12)
+    result = run_script(run_folder=tmp_path, lead=lead)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "qnet_fc = 12.000\ngain_ua = 400.00\n"
+
+
+def test_script_without_lead_fails_on_short_lead(tmp_path):
+    locked_record(tmp_path / "locked.txt", up_current=412e-6, dn_current=388e-6, lead=250e-12)
+    result = run_script(run_folder=tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "cycle 32 is matched, the schedule has up_leading" in result.stderr
+
+
+@pytest.mark.parametrize("lead", ["abc", "-1n", "0"])
+def test_script_with_garbled_lead_fails(tmp_path, lead):
+    locked_record(tmp_path / "locked.txt")
+    result = run_script(run_folder=tmp_path, lead=lead)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert "SIGNOFF_LEAD" in result.stderr
+    assert not (tmp_path / "charge_cycles.txt").exists()
 
 
 @pytest.mark.parametrize("name", ["missing.txt", "locked_garbled.txt"])

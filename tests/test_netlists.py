@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-LEAF_FILES = ["modrin_bias.spice", "modrin_pump.spice", "modrin_replica.spice", "modrin_core.spice", "modrin_amp.spice"]
+LEAF_FILES = ["modrin_bias.spice", "modrin_pump.spice", "modrin_replica.spice", "modrin_core.spice", "modrin_amp.spice", "modrin_boost.spice"]
 KIT_DEVICE = re.compile(r"\bsky130_fd_pr__(\w+)")
 COMMENT = re.compile(r"\s[$;]\s")
 OWN_CELL = re.compile(r"\bmodrin_\w+\s*$")

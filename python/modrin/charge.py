@@ -1,20 +1,47 @@
 import os
+import re
 import sys
 
 import numpy as np
 
 # SCHEDULE OF THE LOCKED TESTBENCH
 PERIOD = 25e-9
-PHASE_STEP = 1e-9
+PHASE_STEP = 1e-9  # the deck's default lead
 SCHEDULE = ["matched"] * 32 + ["up_leading"] * 8 + ["dn_leading"] * 8
 MATCHED = slice(16, 32)
 UP_LEADING = slice(32, 40)
 DN_LEADING = slice(40, 48)
 COLUMNS = 4  # time, V(UP), V(DN), I(VFILTER)
 
+# SPICE NUMBERS
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
 
 class MeasurementError(Exception):
     pass
+
+
+# PHASE STEP
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if match is None:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    mantissa, suffix = match.groups()
+    return float(mantissa) * SCALE[suffix.lower()] if suffix else float(mantissa)
+
+
+def read_phase_step(environment):
+    text = environment.get("SIGNOFF_LEAD")
+    if text is None:
+        return PHASE_STEP
+    try:
+        value = spice_number(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_LEAD is {text!r}, not a SPICE number") from None
+    if not (np.isfinite(value) and value > 0):
+        raise MeasurementError(f"SIGNOFF_LEAD is {text!r}, the phase step must be positive and finite")
+    return value
 
 
 # READING
@@ -26,7 +53,7 @@ def is_number(text):
     return True
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     try:
         with open(path, errors="replace") as file:
             lines = file.readlines()
@@ -45,11 +72,11 @@ def read_waveform(path):
         if not fields:
             continue
         if number == 1 and not is_number(fields[0]):
-            if len(fields) != COLUMNS:
-                raise MeasurementError(f"the header names {len(fields)} columns, expected {COLUMNS}")
+            if len(fields) != columns:
+                raise MeasurementError(f"the header names {len(fields)} columns, expected {columns}")
             continue
-        if len(fields) != COLUMNS:
-            raise MeasurementError(f"line {number} has {len(fields)} fields, expected {COLUMNS}")
+        if len(fields) != columns:
+            raise MeasurementError(f"line {number} has {len(fields)} fields, expected {columns}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -94,11 +121,11 @@ def pulse_width(rises, falls, start, end, name, cycle):
     return later[0] - inside[0]
 
 
-def pulse_kind(up_width, dn_width):
+def pulse_kind(up_width, dn_width, phase_step=PHASE_STEP):
     lead = up_width - dn_width
-    if lead > PHASE_STEP / 2:
+    if lead > phase_step / 2:
         return "up_leading"
-    if lead < -PHASE_STEP / 2:
+    if lead < -phase_step / 2:
         return "dn_leading"
     return "matched"
 
@@ -119,7 +146,7 @@ def cumulative_charge(time, current, at):
 
 
 # CYCLES
-def measure_cycles(time, up, dn, current):
+def measure_cycles(time, up, dn, current, phase_step=PHASE_STEP):
     up_rises, up_falls = edge_times(time, up)
     dn_rises, dn_falls = edge_times(time, dn)
     if up_rises.size == 0:
@@ -153,7 +180,7 @@ def measure_cycles(time, up, dn, current):
         if start >= time[0] and end <= time[-1]:
             up_width = pulse_width(up_rises, up_falls, start, end, "UP", index)
             dn_width = pulse_width(dn_rises, dn_falls, start, end, "DN", index)
-            cycle["kind"] = pulse_kind(up_width, dn_width)
+            cycle["kind"] = pulse_kind(up_width, dn_width, phase_step)
             cycle["charge"] = charge
             cycle["up_width"] = up_width
             cycle["dn_width"] = dn_width
@@ -171,18 +198,18 @@ def check_schedule(cycles, record_end):
             raise MeasurementError(f"cycle {cycle['cycle']} is {cycle['kind']}, the schedule has {expected}")
 
 
-def figures(cycles):
+def figures(cycles, phase_step=PHASE_STEP):
     charge = np.array([cycle["charge"] for cycle in cycles[: len(SCHEDULE)]])
     qnet_fc = abs(charge[MATCHED].mean()) * 1e15
-    gain_ua = (charge[UP_LEADING].mean() - charge[DN_LEADING].mean()) / (2 * PHASE_STEP) * 1e6
+    gain_ua = (charge[UP_LEADING].mean() - charge[DN_LEADING].mean()) / (2 * phase_step) * 1e6
     return qnet_fc, gain_ua
 
 
-def measure(path):
+def measure(path, phase_step=PHASE_STEP):
     time, up, dn, current = read_waveform(path)
-    cycles = measure_cycles(time, up, dn, current)
+    cycles = measure_cycles(time, up, dn, current, phase_step)
     check_schedule(cycles, time[-1])
-    qnet_fc, gain_ua = figures(cycles)
+    qnet_fc, gain_ua = figures(cycles, phase_step)
     return qnet_fc, gain_ua, cycles
 
 
@@ -191,6 +218,10 @@ def write_table(cycles, path):
     lines = ["cycle start_ns kind q_fc\n"]
     for cycle in cycles:
         lines.append(f"{cycle['cycle']} {cycle['start'] * 1e9:.4f} {cycle['kind']} {cycle['charge'] * 1e15:.5g}\n")
+    write_lines(lines, path)
+
+
+def write_lines(lines, path):
     try:
         with open(path, "w") as file:
             file.writelines(lines)
@@ -214,7 +245,13 @@ def main(argv):
         return 2
 
     try:
-        qnet_fc, gain_ua, cycles = measure(path)
+        phase_step = read_phase_step(os.environ)
+    except MeasurementError as error:
+        print(f"charge: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        qnet_fc, gain_ua, cycles = measure(path, phase_step)
         if run_folder:
             write_table(cycles, os.path.join(run_folder, "charge_cycles.txt"))
     except MeasurementError as error:

@@ -30,6 +30,12 @@ high, so each pair makes before it breaks.
   REP ---- INP>| modrin_amp  |<------+------------>|   P source -- REP -- N source          |
   OUT ---- INM>| two stages  |-------------------->|   Cr 15 pF on REP, PRE gate to OUT     |
                +-------------+                     +----------------------------------------+
+                                                     UP DN OUT REP VBP VBPC VBN VBNC EN
+ RANGE0 ---------------------------------------->+------------- modrin_boost -------------+
+ RANGE1 ---------------------------------------->|   three 100 uA units with gate lines   |
+                                                 |   and drive chains of their own, and   |---> OUT
+                                                 |   a turn-on timer for each RANGE pin   |
+                                                 +----------------------------------------+
 ```
 
 ## Pins
@@ -43,6 +49,11 @@ high, so each pair makes before it breaks.
 | UP | 1.8 V level | PFD up pulse |
 | DN | 1.8 V level | PFD down pulse |
 | OUT | analog | to the loop filter, 0.7 to 1.05 V |
+| RANGE0 | 1.8 V level, static | high adds one 100 uA unit |
+| RANGE1 | 1.8 V level, static | high adds two 100 uA units |
+
+The pump current is 100 uA x (1 + RANGE0 + 2 RANGE1). With both pins low Modrin is the
+specification's 100 uA pump, and every row of the specification is judged there.
 
 ## Results
 

@@ -390,6 +390,90 @@ W/L and current. Three attempts were made:
   and the locked gain spread to 94.0 to 101.5 uA over the corners (97.6 to 100.0 uA before),
   inside its 90 to 110 uA row; the cause of the wider gain spread was not analysed.
 
+## Current range
+
+The range units (modrin_boost) were first judged on the schematic top at 400 uA, in hand runs of
+the sign-off decks at each corner (one thread each). Each entry names its corner.
+
+### Every switch open while the gates settle
+In the first cut a unit's four switches were open while its gate lines settled after RANGE rose.
+Its sources fell into triode, and when the steering started they gave their channel charge to OUT
+and REP: -125 fC in the cycle of the release and REP 0.37 V off OUT at tt, in a locked run with
+RANGE moving from 00 to 11. The sources now run into the rails through two small dump switches
+while the gates move, and that cycle fell to -4.2 fC.
+
+### Feeds that closed at once
+The N feeds of the units' P gate lines sit on VBN. Closed at once, they lifted VBN by 38 mV for
+about 0.1 us as their devices left triode, and the cycle of the change took -18 fC at tt. Their
+switches now follow a 0.2 us RC ramp. VBN moves 13 mV and the worst cycle is -9 fC.
+
+### Release in the middle of a pulse
+With the dumps on the rails, a unit's switch nodes sit at 0.09 V (P) and 1.57 V (N) until the
+steering starts. When the release fell inside a matched pulse they came up into OUT: -37 fC in that
+cycle in a hand run at tt, and -89 fC with a current peak of -620 uA in the schematic run of the
+sign-off deck (`signoff sim signoff/modrin.toml range_change --schematic --corner tt`), so the
+charge settled 1.05 us after the change instead of at once. STEER now follows the opening of the
+REP switches by two slow inverters (3.95 ns at tt), so the nodes come up into REP, and no cycle
+after the release is off by more than 6 fC.
+
+### Idle units parked on REP
+The plan parked an idle unit on REP, so that its OUT switches see no voltage. With the units
+placed, the top's own configuration (`signoff run signoff/modrin_top.toml`) gave a supply
+rejection at 100 uA of 21.2 to 22.9 dB on the extracted top, against 30.6 dB without them (IDN
+4.4 uA/V at ff_hot), and 34.5 dB at tt on the schematic with the idle units' REP switches held
+open by hand, against 26.6 dB parked. The idle units' source and cascode drains, whose junctions
+to the n-well at VDD we estimate at 0.3 pF a unit from their areas, carried the supply ripple
+into REP. An idle unit now opens all four switches and keeps its switch nodes on the
+rails through the dumps, so the gate of each OUT switch stands at least 0.57 V beyond OUT in
+the off direction over the output range. The schematic top reads 34.7 dB at tt and 33.8 dB at
+ss_hot again.
+
+### Leakage of the units with EN low
+With standard-Vt P devices at 0.15 um in the units' drive chains, the supply current with EN low
+rose from 0.98 to 4.67 uA at ff_hot (the disabled bench on the schematic top), 1.2 uA a unit
+against the 1 uA row. The units' logic now uses HVT P devices (1.16 uA), and with EN low every
+switch of a unit opens (1.13 uA). What remains is the LVT sources' own leakage, about 50 nA a
+unit. Two attempts to cut that failed at ss_cold, and both were taken out:
+
+- Standard-Vt unit sources put their gate line at 0.35 V at ss, -40 C and 1.62 V. The N feed fell
+  into triode, and the supply rejection at 400 uA dropped to 20.8 dB.
+- An HVT supply switch in series with each unit's sources dropped 19 mV, which moved with VDD
+  (1.03 V/V on the switched node), and the supply rejection at 400 uA fell to 24.7 dB.
+
+The room came from the core instead. Its gno pull-up XMD7P, off with EN low, leaked 0.36 uA at
+ff_hot, most of the 0.98 uA. Drawn 0.18 um long and 9.8 um wide (the drive of 8 um at 0.15 um at
+tt) it leaks 1.3 nA, and the disabled current with the units placed and idle on the rails reads
+0.82 uA at ff_hot on the schematic.
+
+### Gain at 400 uA
+On the schematic top the phase-error-to-charge gain at 400 uA, with leads of 250 ps, read 368 uA
+at tt, 389 at ss_cold, 369 at ss_hot and 360 at ff_hot, against the range's 360 to 440 uA, and a
+1 ns lead gave the same 91% at tt. At 100 uA with 250 ps leads it is 97.7%. During a lone P
+conduction the P currents into OUT fell by 3 to 4 uA each, as OUT ramps 40 mV/ns into C1 at
+400 uA and each switch node follows it. With C1 raised to 40 pF in a hand run the gain at tt read
+95.7%, so about four points are that ramp. Two attempts on the units at ff_hot:
+
+- Cascodes of half width (P 80 um, N 20 um): 359.7 uA against 361.3 uA. Not taken.
+- Dump switches of 1 and 2 um in place of 4 and 8 um, less capacitance on the switch nodes:
+  362.2 uA. Taken.
+
+### Units placed in the top
+With the units placed below the core and the sign-off decks run on the joined extracted top
+(`signoff sim signoff/modrin.toml psr locked --at range0=0,1 --at range1=0,1 --corner
+ss_cold,ff_hot`), two rows failed, and the units are not placed in the top yet:
+
+- Supply rejection at 100 uA, with the units idle, fell to 29.1 dB at ss_cold and 27.9 dB at
+  ff_hot (30.6 dB without them). IUP and IDN moved 2.0 uA/V at ff_hot. Holding VBP to VDD with an
+  ideal 10 nF in the same deck brought IUP to 1.42 uA/V and the row to 31.0 dB, while VBPC, VBN
+  and VBNC held gave nothing. The suspect, not yet confirmed, is the capacitance of the units'
+  VBP wiring to their P feeds against the 160 uA VBP diode. Isolating that line in the units
+  behind a resistor is the next step.
+- At 400 uA the net charge per cycle read 75 fC at ss_cold (16 fC row), steady from cycle to
+  cycle, and the gain 492 uA, where the schematic gives 5.5 fC. The static S11 current of the
+  same netlist is -5 uA, so the error is in the switching. The suspect, not yet confirmed, is
+  the units' drive chains, whose HVT P devices have 69% of the standard drive at ss_cold, on the
+  extracted wiring.
+
 ## Simulation
 
 ### Ringing of the trapezoidal method on the extracted top
@@ -450,6 +534,22 @@ alone was a third of the processor time. Two changes followed:
   worst) and took 329 s of processor time in place of 414 s. A 400 ps limit moved the locked
   charge at tt by 0.008 fC and was not taken. The linearity bench keeps 50 ps, because 200 ps
   moved its figure at tt from 1.6924 to 1.7115 fC.
+
+### One device for each finger
+Magic extracts every finger of a drawn device as a transistor of its own, so the extracted top of
+ff64a71 held 578 transistors for the schematic's 125, and placing the range units took it to 941.
+`make extracted` now joins the fingers that share gate, bulk, model, size and the pair of source
+and drain nets into one instance with nf fingers, the total width and the summed junctions
+(`python/modrin/fingers.py`), and `signoff/modrin.toml` names the joined netlists as the
+extracted ones. Every capacitor of the extraction stays. The kit's mismatch term scales with the
+instance's whole area, so a joined device draws one sample with the sigma of its fingers
+together. On the locked deck of the fresh-clone CI run of ff64a71 at tt (one thread, run by hand
+side by side) the joined top took 18 s in place of 105 s, with 0.52442 fC in place of 0.53297 fC,
+the same gain to 0.003 uA and the same power to five digits. The 30 dc samples at tt and 1.62 V
+(`signoff sim` of the same configuration with the joined top) gave 0.289% rms and 0.659% worst,
+against 0.369% and 0.794% with one transistor a finger: the samples are new draws, and the
+schematic's 30 give 0.327%. A test runs four fingers and their joined instance in ngspice and
+holds their currents equal within 1e-6.
 
 ### Charge figures that moved with the step limit
 The transient benches ran with a 20 ps step limit and the default truncation-error factor (trtol
