@@ -470,9 +470,15 @@ ss_cold,ff_hot`), two rows failed, and the units are not placed in the top yet:
   behind a resistor is the next step.
 - At 400 uA the net charge per cycle read 75 fC at ss_cold (16 fC row), steady from cycle to
   cycle, and the gain 492 uA, where the schematic gives 5.5 fC. The static S11 current of the
-  same netlist is -5 uA, so the error is in the switching. The suspect, not yet confirmed, is
-  the units' drive chains, whose HVT P devices have 69% of the standard drive at ss_cold, on the
-  extracted wiring.
+  same netlist is -5 uA and REP sat 4.6 mV from OUT, so the error is in the switching. The
+  currents through the OUT switches of the same run, over the matched cycles, gave 62 and 61 fC
+  a cycle for the core's P and N pairs, and 82 and 68, 75 and 60, 82 and 38 fC for the three
+  units' pairs. The units' four switch gates carry 29 to 35 fF of wiring each, against 7 to
+  8 fF in the core, because the drive chains sit in rows apart from the switches, and the last
+  stages were sized for the core's load. HVT or standard-Vt P devices in those chains gave the
+  same 71 to 75 fC (a hand run with the models swapped in the extracted netlist). The units'
+  last stages must be drawn beside their switches and retimed on their extracted loads, as the
+  core's were.
 
 ## Simulation
 
@@ -549,7 +555,10 @@ the same gain to 0.003 uA and the same power to five digits. The 30 dc samples a
 (`signoff sim` of the same configuration with the joined top) gave 0.289% rms and 0.659% worst,
 against 0.369% and 0.794% with one transistor a finger: the samples are new draws, and the
 schematic's 30 give 0.327%. A test runs four fingers and their joined instance in ngspice and
-holds their currents equal within 1e-6.
+holds their currents equal within 1e-6. ngspice's KLU solver took a locked run of the joined top
+from 14.8 to 12.8 s with the same figures, but with it the model bench's decks of the compiled
+model stopped on "incomplete or empty netlist" in a fresh-clone CI run, so the default solver
+stays.
 
 ### Charge figures that moved with the step limit
 The transient benches ran with a 20 ps step limit and the default truncation-error factor (trtol
