@@ -196,7 +196,7 @@ Review of the drawn landing
 The drawn and modelled circuit was read again as a whole: a fresh clone's CI run, the extracted
 top's netlist, the locked waveform at ss_hot, 30-sample dc runs of two seeds on both netlists,
 the model bench's sweep, and Magic's antenna check on the drawn top. Rows D1 to D6 are its
-findings. The figures under "Covered by" come from the fresh-clone CI run of ff64a71, except the
+findings. The figures under "Covered by" come from the fresh-clone CI run of 254b409, except the
 crossings (``make crossings`` on the same circuit) and the second mismatch seed (a work-tree run of
 the same circuit).
 
@@ -231,7 +231,7 @@ the same circuit).
      - moderate
      - The DN chain's last stage retimed on the extracted loads: gnr's pull-up (XMD6P) 8 to 4.5 um
        and gno's pull-down (XMD7N) 2 to 1.5 um (design failures, "Switch drive on the drawn top").
-     - The charge (0.53 fC worst), charge_mismatch (1.72 fC) and skew (0.84 fC) rows on the
+     - The charge (1.72 fC worst), charge_mismatch (2.34 fC) and skew (2.04 fC) rows on the
        extracted top.
    * - D3
      - The stretch mismatch row at 1% passed or failed with the draw: worst of 30 from 1.0 to
@@ -239,10 +239,10 @@ the same circuit).
      - moderate
      - P sources 680/4.25 um (2890 um2) and N fixed parts 119/4.25 um (506 um2) in the pump and
        the replica, at the old W/L; start-up kept within 2 us by the bias's start kick. The
-       extracted rms over 60 samples of two seeds is 0.337% (design failures, "Mismatch at
+       extracted rms over 60 samples of two seeds is 0.309% (design failures, "Mismatch at
        typical on the drawn arrays").
-     - The mismatch_typical stretch row and the mismatch row (0.79% worst of 30; 0.337% rms
-       over 60 samples of two seeds).
+     - The mismatch_typical stretch row and the mismatch row (1.02% worst of 30, missed by the
+       draw and listed in the pending list; 0.309% rms over 60 samples of two seeds).
    * - D4
      - The model row compared model and transistors at the fit's own 15 output voltages, so it
        reported the fit's residual, and the model fault was caught at ss_hot alone (0.548 pp).
@@ -251,7 +251,7 @@ the same circuit).
        The fault (P switches at 1.6 um) still gives its largest figure at ss_hot; no slip that
        moves the model's figure by more was found among those tried (the README's section
        "Model").
-     - The model_match row (1.3e-4 pp worst; the fault 0.591 pp at ss_hot) and its fault.
+     - The model_match row (1.3e-4 pp worst; the fault 0.587 pp at ss_hot) and its fault.
    * - D5
      - No LEF abstract for the level above.
      - minor
@@ -271,8 +271,9 @@ Review of the supply-rejection and current-range plan
 The plan's sections "Supply rejection on the drawn circuit" and "Current range" (Modrin
 architecture) were read by one reviewer with the specification, the circuit and four of its
 testbenches, by hand arithmetic on the kit's model files. M5 and M6 concern the supply rejection
-built here. M1 to M4 and M7 concern the current range, which is not built yet and stands in the
-pending list; their fixes are in the plan.
+built here. M1 to M4 and M7 concern the current range. Its leaf, modrin_boost, is drawn and
+signed off alone, but it is not placed in the top yet, so no row of the range covers these
+findings and the range stands in the pending list (design failures, "Current range").
 
 .. list-table::
    :header-rows: 1
@@ -287,26 +288,34 @@ pending list; their fixes are in the plan.
      - Range units with N parts copied from the 87.5 uA fixed part leave the control parts at
        31 uA each at 400 uA, 9.4% of S11 mismatch (estimate).
      - serious
-     - In the plan: each unit's N source a fixed part of the full 100 uA, no control part.
-     - Not built (pending row current_range).
+     - Each unit's N source is a fixed part of the full 100 uA (136/4.25 um) with no control
+       part, fed from a diode of its own at a tenth.
+     - Built in the leaf; the range mismatch row waits for the units in the top (pending row
+       current_range).
    * - M2
      - At 400 uA the bias settles after PRE falls, so start-up at ss_cold begins from the rails
        (2.3 to 3 us, estimate).
      - serious
-     - In the plan: the preset ends after the bias settles at 400 uA, or a stronger VBP diode.
-     - Not built (pending row current_range).
+     - The units carry their own gate lines, so the core's bias and preset keep their load. Each
+       range pin has a turn-on timer (about 1 us at tt) before its units steer.
+     - Open: no start-up row at 400 uA runs yet (pending row current_range).
    * - M3
      - Gain cycles with a 1 ns lead at 400 uA rail VCN and cut the gain to about 88% (estimate).
      - serious
-     - In the plan: the lead is 1 ns / k at the range settings.
-     - Not built (pending row current_range).
+     - The locked measurement takes its lead from the bench's parameter. On the schematic top the
+       gain with 250 ps leads is 90 to 97% of 400 uA. About four points are lost to OUT ramping
+       into C1 at 400 uA (design failures, "Gain at 400 uA").
+     - Open: the gain row at 400 uA waits for the units in the top (pending row current_range).
    * - M4
      - A range change in lock shares the units' gate charge with VBP and nearly cuts every P
        source off for about 0.1 us (estimate).
      - serious
-     - In the plan: unit gates fed through kit resistors over 10 us or more, steering held while
-       they move, and a range-change row.
-     - Not built (pending row current_range).
+     - Another mechanism, to keep the change within 2 us: each unit's source gates are diodes of
+       its own, fed by copies on VBN and VBP through switches that ramp over 0.2 us, so a change
+       moves VBN by 13 mV (tt). The sources run into the rails while the gates settle, and the
+       steering starts a few ns after the switch nodes reach REP. benches/range_change.sp and its
+       measurement are written.
+     - Open: the range change rows wait for the units in the top (pending row current_range).
    * - M5
      - An amplifier supply gain of -33 dB costs 1.79 uA/V on IDN, which alone misses 30 dB at
        1.98 V.
@@ -326,5 +335,8 @@ pending list; their fixes are in the plan.
      - Range units that are off float SP near VDD and leak 10 to 30 nA into OUT at ff_hot
        (estimate).
      - minor
-     - In the plan: units that are off are parked on REP.
-     - Not built (pending row current_range).
+     - Parked on REP, the idle units carried supply ripple into REP (21 to 23 dB on the extracted
+       top). An idle unit opens all four switches and holds its switch nodes on the rails, so
+       each OUT switch is driven off by at least 0.57 V.
+     - Open: the charge row at ff_hot with the units placed waits for them in the top (pending
+       row current_range).

@@ -390,6 +390,12 @@ W/L and current. Three attempts were made:
   and the locked gain spread to 94.0 to 101.5 uA over the corners (97.6 to 100.0 uA before),
   inside its 90 to 110 uA row; the cause of the wider gain spread was not analysed.
 
+With the fingers joined in the extracted netlist (section "One device for each finger") every
+device draws its own samples anew. The fresh-clone CI run of 254b409 gave 0.331% rms over seed 1
+with 1.02% worst in sample 15, and seed 2 (`--seed 2`, work tree, same commit) 0.286% rms with
+0.66% worst, 0.309% over the 60. The sigma is that of attempt 3, and the stretch row at 1% now
+misses by 0.02 pp with the draw. It stands in the pending list.
+
 ## Current range
 
 The range units (modrin_boost) were first judged on the schematic top at 400 uA, in hand runs of
@@ -443,7 +449,11 @@ unit. Two attempts to cut that failed at ss_cold, and both were taken out:
 The room came from the core instead. Its gno pull-up XMD7P, off with EN low, leaked 0.36 uA at
 ff_hot, most of the 0.98 uA. Drawn 0.18 um long and 9.8 um wide (the drive of 8 um at 0.15 um at
 tt) it leaks 1.3 nA, and the disabled current with the units placed and idle on the rails reads
-0.82 uA at ff_hot on the schematic.
+0.82 uA at ff_hot on the schematic. In the fresh-clone CI run of 254b409, with the units not
+placed, the row reads 0.63 uA at ff_hot. In the same run, with this pull-up and the joined
+netlist together, the worst locked charge went from 0.53 fC (tt) to 1.72 fC (ss_cold), the
+charge_mismatch row from 1.72 to 2.34 fC and the skew row from 0.84 to 2.04 fC, inside their
+4 fC rows and the 2 and 3 fC aims of the drawn landing's review.
 
 ### Gain at 400 uA
 On the schematic top the phase-error-to-charge gain at 400 uA, with leads of 250 ps, read 368 uA
@@ -558,7 +568,8 @@ schematic's 30 give 0.327%. A test runs four fingers and their joined instance i
 holds their currents equal within 1e-6. ngspice's KLU solver took a locked run of the joined top
 from 14.8 to 12.8 s with the same figures, but with it the model bench's decks of the compiled
 model stopped on "incomplete or empty netlist" in a fresh-clone CI run, so the default solver
-stays.
+stays. `.ci/run` in a fresh clone of 254b409 took 10.6 minutes on 8 cores, with 321 s for the
+spec check and 148 s for the two faults (2165 s and 302 s on 7500bd5).
 
 ### Charge figures that moved with the step limit
 The transient benches ran with a 20 ps step limit and the default truncation-error factor (trtol
