@@ -427,7 +427,7 @@ The plan parked an idle unit on REP, so that its OUT switches see no voltage. Wi
 placed, the top's own configuration (`signoff run signoff/modrin_top.toml`) gave a supply
 rejection at 100 uA of 21.2 to 22.9 dB on the extracted top, against 30.6 dB without them (IDN
 4.4 uA/V at ff_hot), and 34.5 dB at tt on the schematic with the idle units' REP switches held
-open by hand, against 26.6 dB parked. The idle units' source and cascode drains, whose junctions
+open in a copy of the netlist, against 26.6 dB parked. The idle units' source and cascode drains, whose junctions
 to the n-well at VDD we estimate at 0.3 pF a unit from their areas, carried the supply ripple
 into REP. An idle unit now opens all four switches and keeps its switch nodes on the
 rails through the dumps, so the gate of each OUT switch stands at least 0.57 V beyond OUT in
@@ -485,10 +485,13 @@ ss_cold,ff_hot`), two rows failed, and the units are not placed in the top yet:
   a cycle for the core's P and N pairs, and 82 and 68, 75 and 60, 82 and 38 fC for the three
   units' pairs. The units' four switch gates carry 29 to 35 fF of wiring each, against 7 to
   8 fF in the core, because the drive chains sit in rows apart from the switches, and the last
-  stages were sized for the core's load. HVT or standard-Vt P devices in those chains gave the
-  same 71 to 75 fC (a hand run with the models swapped in the extracted netlist). The units'
-  last stages must be drawn beside their switches and retimed on their extracted loads, as the
-  core's were.
+  stages were sized for the core's load. Three runs of the same deck, each on a copy of the
+  extracted netlist with one edit, did not remove it: standard-Vt P devices in place of HVT in the units' chains gave
+  71 fC, their last stages and the NAND and NOR partners at three times the width gave 67 fC, and
+  10 nF on each unit's own source gate lines gave 70 fC (to VSS on the N lines) and 75 fC (to VDD
+  on the P lines). So the unit's P pulse comes out wider than its N pulse before the last stage,
+  in the inner nodes of its chains or at their UP and DN inputs, and the chains must be drawn
+  beside their switches and retimed on their extracted loads, as the core's were.
 
 ## Simulation
 
@@ -559,7 +562,7 @@ and drain nets into one instance with nf fingers, the total width and the summed
 (`python/modrin/fingers.py`), and `signoff/modrin.toml` names the joined netlists as the
 extracted ones. Every capacitor of the extraction stays. The kit's mismatch term scales with the
 instance's whole area, so a joined device draws one sample with the sigma of its fingers
-together. On the locked deck of the fresh-clone CI run of ff64a71 at tt (one thread, run by hand
+together. On the locked deck of the fresh-clone CI run of ff64a71 at tt (one thread, outside sign-off,
 side by side) the joined top took 18 s in place of 105 s, with 0.52442 fC in place of 0.53297 fC,
 the same gain to 0.003 uA and the same power to five digits. The 30 dc samples at tt and 1.62 V
 (`signoff sim` of the same configuration with the joined top) gave 0.289% rms and 0.659% worst,
