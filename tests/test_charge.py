@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from modrin import charge  # noqa: E402
+from post_script import run_post  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 SCRIPT = ROOT / "python" / "modrin" / "charge.py"
@@ -311,19 +311,7 @@ def test_charge_is_exact_between_samples():
 
 # COMMAND LINE
 def run_script(*arguments, run_folder=None, lead=None):
-    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_LEAD")}
-    if run_folder is not None:
-        environment["SIGNOFF_DIR"] = str(run_folder)
-    if lead is not None:
-        environment["SIGNOFF_LEAD"] = lead
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
+    return run_post(SCRIPT, *arguments, run_folder=run_folder, settings=None if lead is None else {"SIGNOFF_LEAD": lead})
 
 
 def test_script_prints_figures_and_table(tmp_path):

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from modrin import linearity, phase_drive  # noqa: E402
 from modrin.charge import MeasurementError  # noqa: E402
+from post_script import run_post  # noqa: E402
 
 SCRIPT = ROOT / "python" / "modrin" / "linearity.py"
 INCLUDE = ROOT / "benches" / "linearity_drive.inc"
@@ -257,17 +257,7 @@ def test_garbled_file_fails(tmp_path):
 
 # COMMAND LINE
 def run_script(*arguments, run_folder=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if run_folder is not None:
-        environment["SIGNOFF_DIR"] = str(run_folder)
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
+    return run_post(SCRIPT, *arguments, run_folder=run_folder)
 
 
 def test_script_prints_figures_and_table(tmp_path):

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from modrin import range_change  # noqa: E402
 from modrin.charge import MeasurementError  # noqa: E402
+from post_script import run_post  # noqa: E402
 
 SCRIPT = ROOT / "python" / "modrin" / "range_change.py"
 
@@ -286,17 +285,7 @@ def test_record_of_locked_bench_fails(tmp_path):
 
 # COMMAND LINE
 def run_script(*arguments, run_folder=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if run_folder is not None:
-        environment["SIGNOFF_DIR"] = str(run_folder)
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
+    return run_post(SCRIPT, *arguments, run_folder=run_folder)
 
 
 def test_script_prints_figures_and_table(tmp_path):

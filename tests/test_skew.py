@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from modrin import skew  # noqa: E402
 from modrin.charge import MeasurementError  # noqa: E402
 from test_linearity import write_record  # noqa: E402
+from post_script import run_post  # noqa: E402
 
 SCRIPT = ROOT / "python" / "modrin" / "skew.py"
 
@@ -72,17 +71,7 @@ def test_short_record_fails(tmp_path):
 
 # COMMAND LINE
 def run_script(*arguments, run_folder=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if run_folder is not None:
-        environment["SIGNOFF_DIR"] = str(run_folder)
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
+    return run_post(SCRIPT, *arguments, run_folder=run_folder)
 
 
 def test_script_prints_figures(tmp_path):
