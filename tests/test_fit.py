@@ -291,6 +291,22 @@ def test_bench_outside_signoff_fails_with_a_message():
     assert "not run by signoff" in result.stderr
 
 
+@pytest.mark.parametrize("case, kind", [
+    ("netlist_head_schematic.spice", "schematic"),
+    ("netlist_head_magic.spice", "extracted layout"),
+    ("netlist_head_project.spice", "extracted layout"),
+    ("netlist_head_run_schematic.spice", "schematic"),
+    ("netlist_head_run_project.spice", "extracted layout"),
+])
+def test_netlist_kind_reads_the_first_line_that_signoff_writes(case, kind):
+    assert model_bench.netlist_kind(ROOT / "tests" / "cases" / case) == kind
+
+
+def test_netlist_kind_fails_on_a_netlist_it_cannot_tell():
+    with pytest.raises(model_bench.BenchError, match="cannot tell"):
+        model_bench.netlist_kind(ROOT / "tests" / "cases" / "netlist_head_none.spice")
+
+
 # RECORDS
 def test_mash_keeps_the_fraction():
     offsets = records.mash111(records.FRACTION, 4096, 3)

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -94,9 +95,20 @@ def compile_model(folder):
 
 
 def netlist_kind(netlist):
-    # signoff heads an extracted cell with "extracted by Magic"
-    text = Path(netlist).read_text(errors="replace")[:2000]
-    return "extracted layout" if "extracted by Magic" in text else "schematic"
+    """What signoff handed the bench, from the comment lines at the head of the netlist. signoff heads
+    a schematic cell "* modrin", Magic's netlist "* modrin, extracted by Magic" and the project's own
+    extraction (here Magic's, with the fingers of each device joined) "* modrin, extracted by the
+    project"; in a sign-off run a line naming the bench comes first."""
+    head = []
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        if line.strip() and not line.lstrip().startswith("*"):
+            break
+        head.append(line.strip())
+    if any(re.fullmatch(r"\*\s*\S+,\s*extracted by (Magic|the project)", line) for line in head):
+        return "extracted layout"
+    if any(re.fullmatch(r"\*\s*\S+", line) for line in head):
+        return "schematic"
+    raise BenchError(f"{netlist}: cannot tell the schematic from an extraction by the comment lines at its head")
 
 
 # MEASUREMENTS ON A PULSE RECORD
@@ -146,6 +158,7 @@ def record(folder, p, header, errors, comment, stop_step="100p", body="model_rec
 def run(env):
     folder = Path(env["SIGNOFF_DIR"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    kind = netlist_kind(netlist)
     vdd = float(env["SIGNOFF_VDD"])
     (folder / ".spiceinit").write_text(SPICEINIT)
     compile_model(folder)
@@ -233,7 +246,7 @@ def run(env):
         "process": os.environ.get("SIGNOFF_PROCESS", ""),
         "vdd": vdd,
         "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
-        "netlist": netlist_kind(netlist),
+        "netlist": kind,
         "parameters": p,
         "dc": {
             "vout": vout.tolist(),

@@ -1,0 +1,4 @@
+* modrin, extracted by the project
+* modrin
+.subckt modrin VDD VSS IREF EN UP DN OUT
+.ends modrin

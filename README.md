@@ -39,7 +39,7 @@ high, so each pair makes before it breaks.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate, the only ground |
 | IREF | current input | 10 uA, sunk by an NMOS diode |
-| EN | 1.8 V level | high runs the pump, low cuts every current |
+| EN | 1.8 V level | high runs the pump, low turns both sources off; the disabled row holds with UP and DN low, and with UP and DN high the supply current beyond IREF exceeds 1 uA at ff_hot |
 | UP | 1.8 V level | PFD up pulse |
 | DN | 1.8 V level | PFD down pulse |
 | OUT | analog | to the loop filter, 0.7 to 1.05 V |
@@ -51,11 +51,14 @@ Every row of the specification is judged on the extracted layout. The figures be
 `make test` runs `signoff run signoff/modrin.toml`: it simulates the extracted top for every bench
 that instantiates `modrin` and the extracted leaves for the loop bench, each as Magic extracts it
 with the fingers of every device joined into one instance (`make extracted`). The worst corner or sample
-is named. The two model rows come from the Verilog-A model fitted to the extracted top at each
-corner. The schematic column comes from `signoff sim signoff/modrin.toml locked dc loop psr
+is named. The two model rows come from the Verilog-A model fitted at each corner to the extracted
+layout of the top, the same joined netlist that the other rows simulate. The schematic column comes from `signoff sim signoff/modrin.toml locked dc loop psr
 startup skew linearity disabled --schematic`, run in the work tree on the netlists and benches of
 the same commit. The schematic netlists carry junction areas but no wire loads, since every block
-is drawn. [The datasheet](doc/datasheet.md) holds the full table of the same CI run with its plots,
+is drawn. Every bench drives UP and DN each from an ideal source of its own with 50 ps edges
+through 500 Ohm (the skew row adds 200 ps edges), and feeds IREF from an ideal 10 uA source with
+nothing else on the pin. The datasheet's operating conditions give both, and its charge and
+start-up sections say what a driver with unequal edges or capacitance on IREF does to the rows. [The datasheet](doc/datasheet.md) holds the full table of the same CI run with its plots,
 and `make datasheet` regenerates it.
 
 | Row | Limit | Extracted | Where | Schematic | Where |
@@ -76,7 +79,7 @@ and `make datasheet` regenerates it.
 | Start-up after an EN-low pulse of 0.1 to 1 us (own row) | at most 2 us | 0.83 us | ss_cold, 1 us | 0.66 us | ss_cold, 1 us |
 | Net charge with UP and DN up to 100 ps apart (own row) | at most 4 fC | 2.04 fC | ss_cold, +100 ps, 50 ps edges | 1.39 fC | ss_hot, +100 ps, 50 ps edges |
 | Departure from a straight line, phase error new every cycle (own stretch row) | at most 1 fC | **2.19 fC** | ss_cold | **2.10 fC** | ss_cold |
-| Supply current with EN low, beyond IREF (own row) | at most 1 uA | 0.63 uA | ff_hot | 0.63 uA | ff_hot |
+| Supply current with EN low and UP and DN low, beyond IREF (own row) | at most 1 uA | 0.63 uA | ff_hot | 0.63 uA | ff_hot |
 
 Every binding row is met on the extracted top, and every configuration ends in SIGNOFF PASS. The
 linearity stretch row, which gates nothing, is missed on both netlists and is printed from
@@ -170,7 +173,7 @@ simulator, only continuous equations:
   error leaves in the next cycles.
 
 The model bench (`model` in `signoff/modrin.toml`, `python/modrin/model_bench.py`) runs at each
-corner on the extracted top. It simulates the transistors in a dc sweep of S11, S10 and S00 and in
+corner on the extracted layout of the top (the joined netlist of `make extracted`). It simulates the transistors in a dc sweep of S11, S10 and S00 and in
 one pulse train (matched pulses, a lone UP and a lone DN pulse, 1 ns leads each way and 16 cycles
 of fixed-seed phase error, with OUT held at 0.85 V), fits the model with `python/modrin/fit.py`,
 and reruns the compiled model on the same sweep. The fit takes the 14 midpoints of the 25 mV grid
