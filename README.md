@@ -50,16 +50,18 @@ Every row of the specification is judged on the extracted layout. The figures be
 `.ci/run` in a fresh clone of commit 254b409 with an empty HOME (10.6 minutes on 8 cores), whose
 `make test` runs `signoff run signoff/modrin.toml`: it simulates the extracted top for every bench
 that instantiates `modrin` and the extracted leaves for the loop bench, each as Magic extracts it
-with the fingers of every device joined into one instance (`make extracted`). The worst corner or sample
-is named. The two model rows come from the Verilog-A model fitted at each corner to the extracted
-layout of the top, the same joined netlist that the other rows simulate. The schematic column comes from `signoff sim signoff/modrin.toml locked dc loop psr
-startup skew linearity disabled --schematic`, run in the work tree on the netlists and benches of
-the same commit. The schematic netlists carry junction areas but no wire loads, since every block
-is drawn. Every bench drives UP and DN each from an ideal source of its own with 50 ps edges
-through 500 Ohm (the skew row adds 200 ps edges), and feeds IREF from an ideal 10 uA source with
-nothing else on the pin. The datasheet's operating conditions give both, and its charge and
-start-up sections say what a driver with unequal edges or capacitance on IREF does to the rows. [The datasheet](doc/datasheet.md) holds the full table of the same CI run with its plots,
-and `make datasheet` regenerates it.
+with the fingers of every device joined into one instance (`make extracted`). The worst corner or
+sample is named. The two model rows come from the Verilog-A model fitted at each corner to the
+extracted layout of the top, the same joined netlist that the other rows simulate. The schematic
+column comes from `signoff sim signoff/modrin.toml locked dc loop psr startup skew linearity
+disabled --schematic`, run in the work tree on the netlists and benches of the same commit. The
+schematic netlists carry junction areas but no wire loads, since every block is drawn. Every bench
+drives UP and DN each from an ideal source of its own through 500 Ohm, with 50 ps edges where they
+switch (the skew row adds 200 ps edges), and feeds IREF from an ideal 10 uA source with nothing else on the pin. The
+datasheet's operating conditions give both, and its charge and start-up sections say what a driver
+with unequal edges or capacitance on IREF does to the rows. [The datasheet](doc/datasheet.md) holds
+the full table with its plots, from `.ci/run` in a fresh clone of commit 48c29b9 (11.5 minutes),
+whose figures are the same as those of 254b409, and `make datasheet` regenerates it.
 
 | Row | Limit | Extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
