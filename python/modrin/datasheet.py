@@ -758,8 +758,8 @@ def document(run_data, label, output, images, layout):
     lines += picture("IUP, IDN and mismatch against V(OUT) at each corner, with the model", images["dc"], output)
     lines += paragraph(
         "IUP is the current out of OUT in S10 (UP high, DN low), and IDN is IUP less the current in S11 (both",
-        f"high). The points are the transistor sweeps that the model bench recorded on the {fitted} netlist of the top,",
-        "and the lines are the model fitted at the same corner.",
+        "high). The points are the transistor sweeps that the model bench recorded on the",
+        f"{fitted} netlist of the top, and the lines are the model fitted at the same corner.",
         "The crosses in the mismatch plot are the S11 points that the fit did not use, where the model is judged.",
     )
     lines += ["", "### Charge per cycle in locked operation", ""]
@@ -767,9 +767,8 @@ def document(run_data, label, output, images, layout):
     sentences = [
         "Each point is the charge into the loop filter in one reference cycle of the locked testbench at tt,",
         "with matched pulses and with UP or DN leading by 1 ns.",
-        "The locked, skew and linearity testbenches drive UP and DN as the operating conditions give: each pin",
-        "from an ideal source of its own with 50 ps edges, through 500 Ohm.",
-        "The drawn top loads UP and DN unequally, and a resistive drive delays both edges of a pulse alike.",
+        "The drawn top loads UP and DN unequally, and the resistive drive of the operating conditions delays",
+        "both edges of a pulse alike.",
         "A driver whose rising and falling edges differ in strength turns the unequal loads of UP and DN into a",
         "difference in pulse width, and with kit inverter cells (inv_2, inv_4) as the drive the net charge at",
         f"ss_cold fails the net charge row{charge_limit}.",
@@ -797,8 +796,7 @@ def document(run_data, label, output, images, layout):
     lines += ["", "### Start-up", ""]
     lines += picture("Start-up from enable at each corner", images["startup"], output)
     lines += paragraph(
-        "The start-up testbench raises EN with OUT held at 0.85 V, and feeds IREF from an ideal 10 uA source",
-        "with nothing else on the pin.",
+        "The start-up testbench raises EN with OUT held at 0.85 V.",
         "The upper panel is IUP in S10 and the lower one the net current in S11, at each corner.",
         "Capacitance on IREF slows start-up, and a few pF on the pin take start-up at ss_cold past the startup",
         f"row{startup_limit}.",

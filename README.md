@@ -57,11 +57,12 @@ column comes from `signoff sim signoff/modrin.toml locked dc loop psr startup sk
 disabled --schematic`, run in the work tree on the netlists and benches of the same commit. The
 schematic netlists carry junction areas but no wire loads, since every block is drawn. Every bench
 drives UP and DN each from an ideal source of its own through 500 Ohm, with 50 ps edges where they
-switch (the skew row adds 200 ps edges), and feeds IREF from an ideal 10 uA source with nothing else on the pin. The
-datasheet's operating conditions give both, and its charge and start-up sections say what a driver
-with unequal edges or capacitance on IREF does to the rows. [The datasheet](doc/datasheet.md) holds
-the full table with its plots, from `.ci/run` in a fresh clone of commit 48c29b9 (11.5 minutes),
-whose figures are the same as those of 254b409, and `make datasheet` regenerates it.
+switch (the skew row adds 200 ps edges), and feeds IREF from an ideal 10 uA source with nothing else
+on the pin. The datasheet's operating conditions give both, and its charge and start-up sections say
+what a driver with unequal edges or capacitance on IREF does to the rows. [The
+datasheet](doc/datasheet.md) holds the full table with its plots, from `.ci/run` in a fresh clone of
+commit 48c29b9 (11.5 minutes), whose figures are the same as those of 254b409, and `make datasheet`
+regenerates it.
 
 | Row | Limit | Extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|

@@ -110,13 +110,12 @@ mismatch plot are the S11 points that the fit did not use, where the model is ju
 ![Charge per cycle in the locked testbench at tt](datasheet/charge_tt.png)
 
 Each point is the charge into the loop filter in one reference cycle of the locked testbench at tt,
-with matched pulses and with UP or DN leading by 1 ns. The locked, skew and linearity testbenches
-drive UP and DN as the operating conditions give: each pin from an ideal source of its own with 50
-ps edges, through 500 Ohm. The drawn top loads UP and DN unequally, and a resistive drive delays
-both edges of a pulse alike. A driver whose rising and falling edges differ in strength turns the
-unequal loads of UP and DN into a difference in pulse width, and with kit inverter cells (inv_2,
-inv_4) as the drive the net charge at ss_cold fails the net charge row (at most 4 fC). In this run
-the net charge per cycle is 0.010671 fC and the phase-error-to-charge gain is 96.393 uA.
+with matched pulses and with UP or DN leading by 1 ns. The drawn top loads UP and DN unequally, and
+the resistive drive of the operating conditions delays both edges of a pulse alike. A driver whose
+rising and falling edges differ in strength turns the unequal loads of UP and DN into a difference
+in pulse width, and with kit inverter cells (inv_2, inv_4) as the drive the net charge at ss_cold
+fails the net charge row (at most 4 fC). In this run the net charge per cycle is 0.010671 fC and the
+phase-error-to-charge gain is 96.393 uA.
 
 ### Charge against phase error
 
@@ -137,10 +136,9 @@ with OUT held at 0.85 V. The phase margin row takes the lower margin of the two 
 
 ![Start-up from enable at each corner](datasheet/startup.png)
 
-The start-up testbench raises EN with OUT held at 0.85 V, and feeds IREF from an ideal 10 uA source
-with nothing else on the pin. The upper panel is IUP in S10 and the lower one the net current in
-S11, at each corner. Capacitance on IREF slows start-up, and a few pF on the pin take start-up at
-ss_cold past the startup row (at most 2 us).
+The start-up testbench raises EN with OUT held at 0.85 V. The upper panel is IUP in S10 and the
+lower one the net current in S11, at each corner. Capacitance on IREF slows start-up, and a few pF
+on the pin take start-up at ss_cold past the startup row (at most 2 us).
 
 ### Acquisition
 
